@@ -1,0 +1,82 @@
+ruftia start-up from a supply ramp and from power-down
+.include $ROOT/spice/ruftia_core.spice
+.include $ROOT/spice/ruftia_channel.spice
+.include $ROOT/spice/ruftia.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vblock=0.75
+.option method=gear reltol=1e-4
+
+* supplies ramp together over 1 us
+vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
+vddd vddd 0 dc {vddd} pwl(0 0 1u {vddd})
+iref vdda iref 10u
+rref vdda iref 10meg
+
+* power-down from 10 us to 14 us, output enable follows, both through kit cells
+vpdsrc pd_src 0 pwl(0 0 10u 0 10.001u {vddd} 14u {vddd} 14.001u 0)
+voesrc oe_src 0 pwl(0 {vddd} 10u {vddd} 10.001u 0 14u 0 14.001u {vddd})
+xbufpd pd pd_src vddd 0 sg13g2_buf_1
+xbufoe oe oe_src vddd 0 sg13g2_buf_1
+vte te 0 0
+vinj inj 0 0
+vstep step 0 0
+
+* the cmut has no dc path, so its dc block starts at the operating point of in, while
+* every other node starts from zero with the supplies
+iin 0 in dc 0
+ccmut in 0 100f
+rcmut in cmut_dc 200k
+cblock cmut_dc 0 100n
+cpad in 0 1.5p
+.ic v(cmut_dc)={vblock}
+
+xdut in out tbus iref pd oe te inj step vddd vdda 0 ruftia
+rload out 0 10k
+cload out 0 2p
+rbus tbus 0 1meg
+cbus tbus 0 5p
+
+.control
+set num_threads=1
+op
+let vblock = v(in)
+alterparam vblock = $&vblock
+reset
+save v(out) i(vdda) i(vddd) v(vdda) v(vddd)
+tran 2n 24u 0 10n uic
+
+* final values, then the last exit from a 10 mV band after each event
+meas tran final1 avg v(out) from=9.5u to=10u
+meas tran final2 avg v(out) from=23.5u to=24u
+let error1 = abs(v(out) - final1)
+let error2 = abs(v(out) - final2)
+let late1 = time*(error1 > 0.01)*(time >= 1u)*(time <= 10u)
+let late2 = time*(error2 > 0.01)*(time >= 14u)*(time <= 24u)
+let settle_ramp_us = (vecmax(late1) - 1u)*1e6
+let settle_release_us = (vecmax(late2) - 14u)*1e6
+if settle_ramp_us < 0
+  let settle_ramp_us = 0
+end
+if settle_release_us < 0
+  let settle_release_us = 0
+end
+let settle_us = settle_ramp_us
+if settle_release_us > settle_us
+  let settle_us = settle_release_us
+end
+
+* power after settling and in power-down, every supply with the reference current
+let pa = -v(vdda)*i(vdda)
+let pd = -v(vddd)*i(vddd)
+meas tran pa_on avg pa from=22u to=24u
+meas tran pd_on avg pd from=22u to=24u
+meas tran ia_down avg i(vdda) from=13u to=14u
+let power_mw = (pa_on + pd_on)*1e3
+let down_supply_ua = -ia_down*1e6
+echo "settle_ramp_us = $&settle_ramp_us"
+echo "settle_release_us = $&settle_release_us"
+echo "settle_us = $&settle_us"
+echo "power_mw = $&power_mw"
+echo "down_supply_ua = $&down_supply_ua"
+.endc
+.end

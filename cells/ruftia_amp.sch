@@ -1,0 +1,66 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=in}
+C {devices/opin.sym} -300 -180 0 0 {name=p2 lab=v2}
+C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=vb_p}
+C {devices/ipin.sym} -300 -140 0 0 {name=p4 lab=vb_pc}
+C {devices/ipin.sym} -300 -120 0 0 {name=p5 lab=vb_nc}
+C {devices/ipin.sym} -300 -100 0 0 {name=p6 lab=pd}
+C {devices/iopin.sym} -300 -80 0 0 {name=p7 lab=vdda}
+C {devices/iopin.sym} -300 -60 0 0 {name=p8 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=240u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=v1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vssa}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
+T {minimum of make width at 1.2 ma, flat from 180 u to 360 u} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M2 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=v2}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=vb_nc}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=v1}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=vssa}
+T {cascode, keeps the v1 pole far above crossover} 60 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=0.4u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l9 lab=v3}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l10 lab=vb_pc}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l11 lab=v2}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l12 lab=vdda}
+T {cascode, vsd near 0.25 v at ss_cold for v2 headroom} 60 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=M4 l=0.6u w=600u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l13 lab=vsw}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l14 lab=vb_p}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l15 lab=v3}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l16 lab=vdda}
+T {1.2 ma source, vdsat 0.2 v, l 0.6 u for output resistance} 60 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=MPD l=0.4u w=300u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -830 0 1 {name=l17 lab=vdda}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l18 lab=pd}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l19 lab=vsw}
+C {devices/lab_pin.sym} 20 -800 0 1 {name=l20 lab=vdda}
+T {power-down switch, 15 ohm on, under 20 mv lost} 60 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=MCL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l21 lab=v2}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l22 lab=pd}
+C {devices/lab_pin.sym} 320 -170 0 1 {name=l23 lab=vssa}
+C {devices/lab_pin.sym} 320 -200 0 1 {name=l24 lab=vssa}
+T {holds v2 low in power-down so the follower turns off} 360 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CC model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -30 0 1 {name=l25 lab=v2}
+C {devices/lab_pin.sym} 300 30 0 1 {name=l26 lab=vssa}
+T {compensation, sets the crossover near 90 mhz} 360 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 500 -30 0 1 {name=l27 lab=v2}
+C {devices/lab_pin.sym} 500 30 0 1 {name=l28 lab=vssa}
+T {wiring of v2} 560 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 500 -230 0 1 {name=l29 lab=v1}
+C {devices/lab_pin.sym} 500 -170 0 1 {name=l30 lab=vssa}
+T {wiring of v1} 560 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 -400 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 500 -430 0 1 {name=l31 lab=in}
+C {devices/lab_pin.sym} 500 -370 0 1 {name=l32 lab=vssa}
+T {wiring of in} 560 -410 0 0 0.2 0.2 {}

@@ -1,0 +1,189 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=iref}
+C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=vb_p}
+C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=vb_pc}
+C {devices/opin.sym} -400 -240 0 0 {name=p4 lab=vb_nc}
+C {devices/opin.sym} -400 -220 0 0 {name=p5 lab=vb_n}
+C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vdda}
+C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR l=1u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=sr}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
+T {reference diode, three 5 um units, pin near 0.9 v} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RR w=1u l=57.7u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 170 0 1 {name=l5 lab=sr}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l6 lab=vssa}
+T {0.15 v of degeneration, less noise for the legs to copy} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 370 0 1 {name=l7 lab=iref}
+C {devices/lab_pin.sym} 0 430 0 1 {name=l8 lab=vssa}
+T {with the 20 kohm of the diode, a 1.3 mhz pole on its noise} 60 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNS l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l9 lab=vbs0}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l10 lab=iref}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l11 lab=sns}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l12 lab=vssa}
+T {one reference unit, 3.3 ua} 60 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RNS w=1u l=173.1u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 970 0 1 {name=l13 lab=sns}
+C {devices/lab_pin.sym} 0 1030 0 1 {name=l14 lab=vssa}
+T {three times rr} 60 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MPS l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l15 lab=vdda}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l16 lab=vbs0}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l17 lab=vbs0}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l18 lab=vdda}
+T {keeps vb_nc and vb_n off the slow vb_p node} 60 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -800 0 0 {name=MSP l=0.4u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -830 0 1 {name=l19 lab=vdda}
+C {devices/lab_pin.sym} 1380 -800 0 0 {name=l20 lab=vssa}
+C {devices/lab_pin.sym} 1420 -770 0 1 {name=l21 lab=swp}
+C {devices/lab_pin.sym} 1420 -800 0 1 {name=l22 lab=vdda}
+T {power-down switch of m4 at 1/10} 1460 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -600 0 0 {name=M4P l=0.6u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -630 0 1 {name=l23 lab=swp}
+C {devices/lab_pin.sym} 1380 -600 0 0 {name=l24 lab=vbp0}
+C {devices/lab_pin.sym} 1420 -570 0 1 {name=l25 lab=v3p}
+C {devices/lab_pin.sym} 1420 -600 0 1 {name=l26 lab=vdda}
+T {m4 at 1/10, same 15 um fingers} 1460 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=M3P l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -430 0 1 {name=l27 lab=v3p}
+C {devices/lab_pin.sym} 1380 -400 0 0 {name=l28 lab=vbpc0}
+C {devices/lab_pin.sym} 1420 -370 0 1 {name=l29 lab=vbp0}
+C {devices/lab_pin.sym} 1420 -400 0 1 {name=l30 lab=vdda}
+T {m3 at 1/10, same 10 um fingers} 1460 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -200 0 0 {name=RX w=4u l=56.9u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -230 0 1 {name=l31 lab=vbp0}
+C {devices/lab_pin.sym} 1400 -170 0 1 {name=l32 lab=vbpc0}
+T {0.44 v, leaves m4 vdsat plus 60 mv at ss_hot} 1460 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MNP l=1u w=180u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l33 lab=vbpc0}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l34 lab=iref}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l35 lab=snp}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l36 lab=vssa}
+T {36 reference units, 120 ua} 1460 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RNP w=11.28u l=57.7u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 170 0 1 {name=l37 lab=snp}
+C {devices/lab_pin.sym} 1400 230 0 1 {name=l38 lab=vssa}
+T {rr over 12, narrowed for the higher drain voltage} 1460 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 -800 0 0 {name=RP w=4u l=23.1u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2800 -830 0 1 {name=l39 lab=vbp0}
+C {devices/lab_pin.sym} 2800 -770 0 1 {name=l40 lab=vb_p}
+T {small, so its own noise stays under 0.7 nv/rthz at 5 mhz} 2860 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -600 0 0 {name=CP1 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -630 0 1 {name=l41 lab=vb_p}
+C {devices/lab_pin.sym} 2800 -570 0 1 {name=l42 lab=vdda}
+T {80 pf in ten 8 pf plates, the largest the kit draws} 2860 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -400 0 0 {name=CP2 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -430 0 1 {name=l43 lab=vb_p}
+C {devices/lab_pin.sym} 2800 -370 0 1 {name=l44 lab=vdda}
+T {as cp1} 2860 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -200 0 0 {name=CP3 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -230 0 1 {name=l45 lab=vb_p}
+C {devices/lab_pin.sym} 2800 -170 0 1 {name=l46 lab=vdda}
+T {as cp1} 2860 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CP4 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -30 0 1 {name=l47 lab=vb_p}
+C {devices/lab_pin.sym} 2800 30 0 1 {name=l48 lab=vdda}
+T {as cp1} 2860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 200 0 0 {name=CP5 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 170 0 1 {name=l49 lab=vb_p}
+C {devices/lab_pin.sym} 2800 230 0 1 {name=l50 lab=vdda}
+T {as cp1} 2860 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=CP6 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 370 0 1 {name=l51 lab=vb_p}
+C {devices/lab_pin.sym} 2800 430 0 1 {name=l52 lab=vdda}
+T {as cp1} 2860 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CP7 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 570 0 1 {name=l53 lab=vb_p}
+C {devices/lab_pin.sym} 2800 630 0 1 {name=l54 lab=vdda}
+T {as cp1} 2860 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 800 0 0 {name=CP8 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 770 0 1 {name=l55 lab=vb_p}
+C {devices/lab_pin.sym} 2800 830 0 1 {name=l56 lab=vdda}
+T {as cp1} 2860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 1000 0 0 {name=CP9 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 970 0 1 {name=l57 lab=vb_p}
+C {devices/lab_pin.sym} 2800 1030 0 1 {name=l58 lab=vdda}
+T {as cp1} 2860 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 1200 0 0 {name=CP10 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1170 0 1 {name=l59 lab=vb_p}
+C {devices/lab_pin.sym} 2800 1230 0 1 {name=l60 lab=vdda}
+T {as cp1} 2860 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 1600 0 0 {name=RPC w=1u l=38.5u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2800 1570 0 1 {name=l61 lab=vbpc0}
+C {devices/lab_pin.sym} 2800 1630 0 1 {name=l62 lab=vb_pc}
+T {corner 1.6 mhz with the 5 kohm of vbpc0, 0.9 mhz under eight channels} 2860 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 1800 0 0 {name=CPC model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1770 0 1 {name=l63 lab=vb_pc}
+C {devices/lab_pin.sym} 2800 1830 0 1 {name=l64 lab=vdda}
+T {on vdda like the source of m3} 2860 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -800 0 0 {name=MPN l=2u w=9u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -830 0 1 {name=l65 lab=vdda}
+C {devices/lab_pin.sym} 4180 -800 0 0 {name=l66 lab=vbs0}
+C {devices/lab_pin.sym} 4220 -770 0 1 {name=l67 lab=vbnc0}
+C {devices/lab_pin.sym} 4220 -800 0 1 {name=l68 lab=vdda}
+T {three units, 10 ua} 4260 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 -600 0 0 {name=M2R l=0.45u w=0.85u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -630 0 1 {name=l69 lab=vbnc0}
+C {devices/lab_pin.sym} 4180 -600 0 0 {name=l70 lab=vbnc0}
+C {devices/lab_pin.sym} 4220 -570 0 1 {name=l71 lab=v1r}
+C {devices/lab_pin.sym} 4220 -600 0 1 {name=l72 lab=vssa}
+T {m2 at its current density} 4260 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4200 -400 0 0 {name=RN w=1u l=153.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4200 -430 0 1 {name=l73 lab=v1r}
+C {devices/lab_pin.sym} 4200 -370 0 1 {name=l74 lab=vssa}
+T {0.4 v, the drain voltage of m1} 4260 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4200 -200 0 0 {name=RNC w=1u l=38.5u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4200 -230 0 1 {name=l75 lab=vbnc0}
+C {devices/lab_pin.sym} 4200 -170 0 1 {name=l76 lab=vb_nc}
+T {corner 1 mhz with the 48 kohm of the replica} 4260 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 0 0 0 {name=CNC model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 -30 0 1 {name=l77 lab=vb_nc}
+C {devices/lab_pin.sym} 4200 30 0 1 {name=l78 lab=vssa}
+T {2.5 pf} 4260 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 400 0 0 {name=MPK l=2u w=23.2u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4220 370 0 1 {name=l79 lab=vdda}
+C {devices/lab_pin.sym} 4180 400 0 0 {name=l80 lab=vbs0}
+C {devices/lab_pin.sym} 4220 430 0 1 {name=l81 lab=vbn0}
+C {devices/lab_pin.sym} 4220 400 0 1 {name=l82 lab=vdda}
+T {eight units, 27 ua} 4260 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 600 0 0 {name=MSR l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4220 570 0 1 {name=l83 lab=vbn0}
+C {devices/lab_pin.sym} 4180 600 0 0 {name=l84 lab=vbn0}
+C {devices/lab_pin.sym} 4220 630 0 1 {name=l85 lab=vskr}
+C {devices/lab_pin.sym} 4220 600 0 1 {name=l86 lab=vssa}
+T {ms at 1/20, trimmed for the 10% a narrow device gains} 4260 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 800 0 0 {name=MSWR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4220 770 0 1 {name=l87 lab=vskr}
+C {devices/lab_pin.sym} 4180 800 0 0 {name=l88 lab=vdda}
+C {devices/lab_pin.sym} 4220 830 0 1 {name=l89 lab=vssa}
+C {devices/lab_pin.sym} 4220 800 0 1 {name=l90 lab=vssa}
+T {power-down switch of ms at 1/20} 4260 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4200 1000 0 0 {name=RNK w=1u l=153.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4200 970 0 1 {name=l91 lab=vbn0}
+C {devices/lab_pin.sym} 4200 1030 0 1 {name=l92 lab=vb_n}
+T {corner 1 mhz} 4260 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 1200 0 0 {name=CNK model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 1170 0 1 {name=l93 lab=vb_n}
+C {devices/lab_pin.sym} 4200 1230 0 1 {name=l94 lab=vssa}
+T {3 pf} 4260 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 1600 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 4200 1570 0 1 {name=l95 lab=iref}
+C {devices/lab_pin.sym} 4200 1630 0 1 {name=l96 lab=vssa}
+T {wiring of the reference gates} 4260 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 1800 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 4200 1770 0 1 {name=l97 lab=vbp0}
+C {devices/lab_pin.sym} 4200 1830 0 1 {name=l98 lab=vssa}
+T {wiring of vbp0} 4260 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 2000 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 4200 1970 0 1 {name=l99 lab=vbs0}
+C {devices/lab_pin.sym} 4200 2030 0 1 {name=l100 lab=vssa}
+T {wiring of vbs0} 4260 1990 0 0 0.2 0.2 {}

@@ -1,0 +1,21 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 60 {}
+B 5 97.5 -2.5 102.5 2.5 {name=in dir=inout}
+L 7 80 0 100 0 {}
+T {in} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=fb dir=inout}
+L 7 80 20 100 20 {}
+T {fb} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vssa dir=inout}
+L 7 80 40 100 40 {}
+T {vssa} 75 34 0 1 0.2 0.2 {}
+T {@symname} -60 65 0 0 0.25 0.25 {}
+T {@name} -80 -40 0 0 0.2 0.2 {}

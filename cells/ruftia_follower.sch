@@ -1,0 +1,39 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=v2}
+C {devices/opin.sym} -300 -180 0 0 {name=p2 lab=fo}
+C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=vb_n}
+C {devices/ipin.sym} -300 -140 0 0 {name=p4 lab=pd_b}
+C {devices/iopin.sym} -300 -120 0 0 {name=p5 lab=vdda}
+C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MF l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=v2}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=fo}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=fo}
+T {follower in its own p-well, bulk on fo, vgs about 0.85 v} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 300 0 0 0 {name=DW model=isolbox l=20u w=30u spiceprefix=X}
+C {devices/lab_pin.sym} 300 -60 0 1 {name=l5 lab=fo}
+C {devices/lab_pin.sym} 300 0 0 1 {name=l6 lab=vdda}
+C {devices/lab_pin.sym} 300 60 0 1 {name=l7 lab=vssa}
+T {isolated p-well of the follower} 360 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MS l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l8 lab=fo}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l9 lab=vb_n}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l10 lab=vsk}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l11 lab=vssa}
+T {0.5 ma sink, l 1 u for a stiff source} 60 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MSW l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l12 lab=vsk}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l13 lab=pd_b}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l14 lab=vssa}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l15 lab=vssa}
+T {power-down switch in the sink} 60 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 500 -30 0 1 {name=l16 lab=fo}
+C {devices/lab_pin.sym} 500 30 0 1 {name=l17 lab=vssa}
+T {wiring of fo} 560 -10 0 0 0.2 0.2 {}

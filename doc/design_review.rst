@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was read by reviewers who took no part in it, with only the specification and the plan in hand.
+They worked concrete cases by hand and reported faults with their failing case.
+The table keeps every fault, the fix that the design carries and the bench or run that shows it.
+Runs named here are in the sign-off configuration ``signoff/ruftia.toml`` unless stated.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The CMUT's 200 kOhm returned to ground drives about 4 uA through Rf, lifts fb to 1.32 V at ss_cold and leaves no room for 1 Vpp.
+     - Serious
+     - The 200 kOhm is returned through a 100 nF DC block in every bench. Benches that start from zero charge the block to the operating point of ``in`` through a buffered copy of ``in`` before they measure, because the element itself has no DC path.
+     - Row ``follower_offset`` (fo against in within 10 mV, ``ac``) and row ``thd``.
+   * - R2
+     - The follower's body effect at ss_cold with fo at 1.35 V asks for v2 near 2.6 V against a bound of 2.5 V.
+     - Serious
+     - The follower sits in an isolated p-well (``isolbox``) with its bulk on fo.
+     - Rows ``thd`` at ss_cold and ``thd_mismatch``.
+   * - R3
+     - Non-dominant poles near 300 MHz leave 52 deg at ss_hot, less with the bus switch closed.
+     - Serious
+     - Crossover set near 85 MHz by a 340 fF compensation capacitor on v2, follower at 0.5 mA driving out through a gate under 160 Ohm, 2 kOhm in series with the bus gate.
+     - Row ``phase_margin`` from ``loop``, the worse of normal mode and bus mode, and row ``peaking``.
+   * - R4
+     - With fo and fb joined inside the core, the extracted loop cannot be broken.
+     - Serious
+     - ``ruftia_core`` has separate fo and fb pins, joined in ``ruftia_channel``. ``loop`` breaks the loop between them by double injection.
+     - ``loop`` on the schematic. The run on the extracted core waits for the layout (listed in ``signoff/pending``).
+   * - R5
+     - An RC of 1 us or more on the bias lines does not settle within the 5 us start-up limit.
+     - Serious
+     - Filter on every bias line, power-down never touches them. The vb_p filter uses a small resistor and a large capacitor because a large resistor's own noise passes to M4's gate (see ``doc/failures.rst``).
+     - Rows ``startup`` and ``noise``.
+   * - R6
+     - Cinj taken from the area term alone is 6 % low, and a transimpedance measured at out adds the output gate's divider.
+     - Serious
+     - Cinj is read from the kit's model of the drawn capacitor at the corner (area and sidewall), Vstep from the swing of the driven plate, the transimpedance from a 1 MHz burst on the path from in to tbus in the same deck, 200 ns window against a 200 ns baseline.
+     - Row ``injection`` from ``inject``.
+   * - R7
+     - Two injection words in a row give no second edge, and a reset leaves a charged floating top plate that kicks the substrate.
+     - Serious
+     - Every word returns the step first, waits 32 clocks, then changes the switches. Each channel has its own step line. The idle top plate is tied to vssa, and the tie breaks before the series switch makes.
+     - Rows ``second_injection`` and ``reset_injection`` from ``testmode``.
+   * - R8
+     - One word that wakes a channel and injects into it stepped 660 ns after the wake-up.
+     - Serious
+     - STEP_DELAY is 256 clocks (5.12 us at 50 MHz).
+     - Row ``wake_injection`` from ``testmode``.
+   * - R9
+     - The level shifter's worst case (ss, 0 C, vddd 1.08 V with vdda 3.6 V) is in no corner.
+     - Serious
+     - Input NMOS about three times as strong as the cross-coupled PMOS at that crossing.
+     - ``signoff sim signoff/ruftia.toml level --corner ss_cold --at vdd=3.6`` was run once outside CI. The crossing runs of every block belong to the corner work and are listed in ``signoff/pending``.
+   * - M1
+     - Switches and shifters see up to 3.6 V across their gates, above the 3.3 V rating of short NMOS.
+     - Minor
+     - Devices with the full supply on their gate use L of 0.6 um where it costs nothing. The out-gate NMOS keeps 0.45 um for its on-resistance and can see 3.6 V during start-up.
+     - Stated in the datasheet.
+   * - M2
+     - The level shifters must come up in a safe state before vddd and reset.
+     - Minor
+     - A helper NMOS decides the latch while vddd is absent (y low). The power-down line is inverted at vddd ahead of its shifter, so the safe state asserts power-down.
+     - ``level`` prints ``ly_safe_v``.
+   * - M3
+     - The sequence counts clocks after ``sen`` falls.
+     - Minor
+     - The clock must run continuously.
+     - Stated in the datasheet.
+   * - M4
+     - A typical THD amplitude gives 0.90 to 1.11 Vpp at the fast corners.
+     - Minor
+     - ``thd`` takes its amplitude from the same corner's transimpedance at 3 MHz.
+     - ``thd`` prints ``out_vpp``.
+   * - M5
+     - Q spans 13.5 to 19.8 fC once the MIM corner is counted.
+     - Minor
+     - None needed.
+     - ``inject_block`` prints ``q_fc``.
+   * - M6
+     - The follower's body effect is 0.2 to 0.3 V over the swing.
+     - Minor
+     - Handled with R2.
+     - As R2.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A power-down that leaves the input branch on, or an injection by the controller that does not work, passes every row: start-up times only the release, power is taken with the channel on and the burst is taken after the sequence.
+     - Serious
+     - ``testmode`` measures the supply current while the controller holds the channel down, and the area of the pulse on tbus after the word that wakes the channel and injects into it.
+     - Rows ``powerdown_supply`` and ``wake_injection`` from ``testmode``.

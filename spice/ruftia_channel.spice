@@ -1,0 +1,15 @@
+* the power-down line is inverted at vddd ahead of its shifter, so that the
+* shifter's safe state (y low while vddd is absent) asserts power-down
+.subckt ruftia_channel in out tbus vb_p vb_pc vb_nc vb_n pd oe te inj step vddd vdda vssa
+xcore in fo fo vb_p vb_pc vb_nc vb_n pd_h pd_hb vdda vssa ruftia_core
+xinject in inj_h inj_hb step_h vdda vssa ruftia_inject
+xoutsw fo out tbus oe_h oe_hb te_h te_hb vdda vssa ruftia_outsw
+
+* level shifters
+xpdinv pd_l pd vddd vssa sg13g2_inv_1
+xlspd pd_l pd_hb pd_h vddd vdda vssa ruftia_level
+xlsoe oe oe_h oe_hb vddd vdda vssa ruftia_level
+xlste te te_h te_hb vddd vdda vssa ruftia_level
+xlsinj inj inj_h inj_hb vddd vdda vssa ruftia_level
+xlsstep step step_h step_hb vddd vdda vssa ruftia_level
+.ends
