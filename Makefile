@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/ruftia.toml
 BENCHES := ac loop noise thd inject startup typ testmode
 
-.PHONY: all netlists typ corners mismatch testmode width check extract linearity-long clean
+.PHONY: all netlists typ corners mismatch testmode width curves check extract linearity-long clean
 
 all: netlists cosim
 
@@ -55,3 +55,7 @@ clean:
 
 # rules of the logic and the cosimulation
 -include mk/*.mk
+
+curves: all
+	signoff sim $(CONFIG) ac loop --samples 0 --out build/signoff/curves
+	python3 scripts/curves.py build/signoff/curves

@@ -49,6 +49,8 @@ if ratio < 1
   let ratio = 1
 end
 let peaking_db = 20*log10(ratio)
+set wr_singlescale
+wrdata tz.data tz
 echo "tz_1meg_kohm = $&tz_1meg_kohm"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"

@@ -66,6 +66,8 @@ let fc_mhz = fc/1e6
 echo "pm_normal = $&pm"
 echo "fc_normal_mhz = $&fc_mhz"
 set pm_normal = "$&pm"
+set wr_singlescale
+wrdata loop.data tmag tphase
 
 * bus switch closed
 alterparam busmode = 1

@@ -1,0 +1,125 @@
+RUFTIA datasheet
+================
+
+RUFTIA is a receive transimpedance amplifier for one CMUT element, with a production test mode and a tester-word controller, on IHP SG13G2.
+The amplifier is a cascode common-source stage with a PMOS cascode load, a source follower in an isolated p-well and a feedback network of 100 kOhm (rppd) in parallel with 72 fF (cap_cmim).
+A 340 fF capacitor on the high-impedance node sets the loop's crossover near 85 MHz.
+The input device (240 um by 0.45 um at 1.2 mA) sits at the minimum of the input-referred current noise at 5 MHz against its width, where its own noise term stays well below that of the feedback resistor.
+
+.. image:: plots/width.png
+
+The specification's rows and the project's own rows, with their figures over corners, are in the results table of the README.
+Every figure in this datasheet comes from the schematic netlists, as no block is drawn yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - in
+     - in
+     - 0.7 to 1.0 V
+     - CMUT element behind its pad and ESD load
+   * - out
+     - out
+     - 0.2 to 1.5 V
+     - Output into 2 pF in parallel with 10 kOhm
+   * - tbus
+     - inout
+     - 0.2 to 1.5 V
+     - Analog test bus, shared by eight channels, through 2 kOhm and a transmission gate
+   * - iref
+     - in
+     - 0.84 to 0.99 V
+     - 10 uA reference current into the macro
+   * - pd, oe, te, inj, step
+     - in
+     - 0 or vddd
+     - Power-down, output enable, test-bus enable, injector connect, injector step
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V
+     - Analog supply
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - Input side of the level shifters
+   * - vssa
+     - ground
+     - 0 V
+     - Ground and substrate
+
+The output's DC level equals the input's, which is the gate-source voltage of the input device at 1.2 mA.
+The reference current must flow before vdda rises. With the reference ramped together with vdda the bias lines take up to 2.5 us to settle.
+
+Operation
+---------
+
+In normal mode (pd low, oe high, te and inj low) the channel amplifies the element's current with a transimpedance of about 100 kOhm and drives out.
+With pd high the input branch and the follower are switched off, the level shifters and the bias generator stay on, and the controller opens the output and bus gates.
+The bias lines are never switched, so a channel settles within 5 us of its release.
+
+In test mode te routes fo to tbus through 2 kOhm and a transmission gate, and inj connects the 5.0 fF injection capacitor (1.775 um square, area and sidewall) to in.
+A rising step then drives its bottom plate from 0 to vdda, which puts 13.6 to 19.7 fC into the input.
+The pulse on tbus has an area of Cinj times vdda times the transimpedance.
+While inj is low the top plate of the injection capacitor is tied to vssa, and its step driver is held low.
+
+While vddd is absent the level shifters hold their outputs low, and the power-down line is inverted ahead of its shifter, so a channel comes up powered down with its gates open and its step low.
+
+Controller
+----------
+
+The tester shifts a 16-bit word into ``sdi``, most significant bit first, on rising edges of ``clk`` while ``sen`` is high.
+The word takes effect on the first rising edge after ``sen`` falls, and ``sdo`` returns the bits shifted out for a chain of macros.
+The clock must run continuously at up to 50 MHz, because the sequence counts clocks after ``sen`` falls.
+``rst_n`` acts at once when it falls and is synchronised on release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Meaning
+   * - 7:0
+     - power_down
+     - One bit a channel. A set bit powers the channel down and opens its output gate and bus gate
+   * - 10:8
+     - channel
+     - Channel routed to the bus and whose injector is used
+   * - 11
+     - bus_enable
+     - Route ``channel`` to tbus
+   * - 12
+     - inject
+     - Connect the injector of ``channel``, then step it
+   * - 15:13
+     - spare
+     - Shifted through, not used
+
+Each word returns a high step at once.
+32 clocks later the power-down bits take effect and every bus gate and injector switch opens.
+One clock later the bus gate and injector switch of ``channel`` close as the word asks.
+With ``inject`` the step of that channel rises 256 clocks after that (5.12 us at 50 MHz), so a channel woken by the same word has settled.
+After reset every channel is powered up with its output enabled, and the bus gates, injectors and steps are off.
+
+Characteristics
+---------------
+
+.. image:: plots/transimpedance.png
+
+.. image:: plots/loop.png
+
+The curves come from ``make curves`` (the ``ac`` and ``loop`` benches at the five corners).
+The loop is broken between fo and fb by double injection, with the feedback network left as the follower's load.
+
+Limits of use
+-------------
+
+The sg13_hv NMOS devices are rated for 3.3 V across the gate at lengths of 0.6 um and more.
+At vdda of 3.6 V the out-gate NMOS (0.45 um, kept short for its on-resistance) can see up to 3.6 V between gate and source while fo is still low during start-up.
+The bias generator holds 96 pF of cap_cmim, most of it on vb_p, which keeps the vb_p noise under 1.5 nV/rtHz at 5 MHz. It is meant to be shared by eight channels.

@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each entry names the failure, its cause and the fix that the design now carries.
+
+Loop margin without compensation
+--------------------------------
+
+The first core, with M1 at its noise-optimal width and only the device capacitance on v2, crossed over near 190 MHz with 48 deg of phase margin at typical.
+The gain-bandwidth was about 6 GHz, so the follower, v1 and the feedback resistor's own capacitance were no longer far above the crossover.
+A 340 fF cap_cmim from v2 to vssa now sets the crossover near 85 MHz, where ``loop`` gives 60 deg at ss_hot and 64 deg at typical.
+
+Bias-line noise
+---------------
+
+With an unfiltered diode replica on vb_p, the input-referred noise at 5 MHz rose from 0.43 to 0.52 pA/rtHz at typical.
+The replica carries a tenth of M4's current, so its noise voltage reaches M4's gate with no division and becomes drain current at gm4.
+A filter with a corner near 1 MHz and a large resistor did not help either, because the resistor's own thermal noise reaches the gate above the corner.
+vb_p is now filtered by 1.5 kOhm and 80 pF to vdda, which holds the line to 1.33 nV/rtHz at ss_hot (``bias``) and settles within 1.6 us.
+
+Start-up bench without a charged DC block
+-----------------------------------------
+
+The first ``startup`` run never settled, because the CMUT's 100 nF DC block started at zero and charged through 200 kOhm with a 20 ms time constant.
+An ``.ic`` taken from an operating point was dropped when the initial solution fell back to gmin stepping.
+The bench now starts every node at zero with ``uic`` and only the DC block at the operating point of ``in``.
+The benches that run the controller cannot repeat an analysis, because Icarus runs once in an ngspice process, so they charge the block from a buffered copy of ``in`` before they measure.
+
+Injector plate kicked above vdda
+--------------------------------
+
+In the first injector, the bottom plate jumped to 4.7 V when connect fell with the step high, because the plate driver released it while the top plate was being tied.
+A 50 fF cap_cmim on the bottom plate keeps it stiff, and the return edge of the plate driver is slow (N 0.3/4 um).
+The top plate stays above -22 mV in that event at every corner (``inject_block``, ``testmode``).
+
+Co-simulation time steps
+------------------------
+
+``testmode`` failed at single corners, first with a time step too small at a wake-up edge (ff_cold) and then with "time reversal" from the Icarus shim (ff_hot, ss_cold).
+The bridge edges of 100 ps into the kit buffers caused the first.
+The second came from the shim comparing times at the testers' 1 ps precision, so any sub-nanosecond step-back of the analog solver was reported as an error.
+The bridges now have 1 ns edges, the testers and the controller use a 1 ns precision, and ``typ`` and ``testmode`` step at most 1 ns.
+
+Output swing at ff_hot
+----------------------
+
+With M1 at 420 um, ``in`` sat near 0.65 V at ff_hot and the bottom of a 1 Vpp output reached 0.15 V, where the follower's sink leaves saturation.
+THD was -43 dB there.
+The sweep of ``make width`` with the real bias moved the optimum to 240 um, which raises Vgs1 and gives -50 dB at ff_hot.
+The worst THD is now -47 dB at ss_hot, so the stretch row of -50 dB stays open.
+
+Bias settling with a late reference
+-----------------------------------
+
+When the 10 uA reference ramps up together with vdda, the bias lines take 1.5 to 2.5 us to settle and miss the 2 us target of ``bias`` at ss_cold, ff_hot and ss_hot with wcs passives.
+The 80 pF on vb_p is discharged only by the 120 uA of its branch.
+No fix is in the design yet. The benches hold the reference steady through the supply ramp, and the datasheet asks for the reference to be present before vdda rises.

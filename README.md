@@ -1,0 +1,92 @@
+# RUFTIA
+
+RUFTIA is one receive channel for a CMUT element of an ultrasound probe chip, built as a hard macro on IHP SG13G2 with sg13_hv MOS at 3.3 V.
+A resistive-feedback transimpedance amplifier turns the element's current into a voltage with 100 kOhm of gain, flat beyond 15 MHz, and drives the pad that leads to the scanner.
+A production test mode injects a known charge into the input and routes the channel to an analog test bus.
+A small SystemVerilog controller at 1.2 V sets the mode from a 16-bit tester word.
+
+```
+                      vdda 3.3 V                                      vddd 1.2 V
+                         |                                                |
+ iref 10 uA --> [ruftia_bias] --vb_p vb_pc vb_nc vb_n-----+          [ruftia_ctrl] <-- clk rst_n sdi sen
+                  (RC filter on each line)                |           |  pd oe te inj step (1.2 V)
+                                                          v           v  through [ruftia_level] to 3.3 V
+ CMUT: i || 100 fF || (200 kOhm + DC block)               |
+   --pad 1.5 pF-- in --+--> [ruftia_amp] --v2--> [ruftia_follower] --fo--+--> [ruftia_outsw] --> out  (2 pF || 10 kOhm)
+                       |                                                 |          `--2 kOhm--> tbus (5 pF || 1 MOhm)
+                       +---------- [ruftia_feedback] Rf || Cf ------ fb -+
+                       |
+                       +--- [ruftia_inject] switch, Cinj, step driver gated by inj, top plate tied low when idle
+```
+
+The core is a cascode common-source stage (M1 to M4) with a source follower in its own p-well and a feedback network of Rf in rppd (four 25 kOhm segments) and Cf in cap_cmim.
+The input device is sized for noise against the total input capacitance: `make width` sweeps its width at its 1.2 mA and the chosen 240 um sits at the minimum (doc/plots/width.png).
+
+## Results
+
+Every figure below comes from `signoff run signoff/ruftia.toml` on the schematic netlists (no block is drawn yet), at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and with 20 fixed-seed mismatch samples where a row asks for them.
+Rows named in the first block are the specification's, the others are the project's own.
+
+| Row | Limit | Typical | Worst corner | Source |
+|---|---|---|---|---|
+| Transimpedance at 1 MHz | 80 to 125 kOhm | 98.1 kOhm | 88.2 kOhm at ff_cold | schematic |
+| -3 dB bandwidth | at least 15 MHz | 28.2 MHz | 22.2 MHz at ff_hot | schematic |
+| Peaking | under 1 dB | 0 dB | 0 dB | schematic |
+| Loop phase margin | at least 55 deg | 63.6 deg | 60.1 deg at ss_hot | schematic |
+| Input current noise at 5 MHz | at most 0.6 pA/rtHz | 0.44 pA/rtHz | 0.51 pA/rtHz at ss_hot | schematic |
+| THD, 1 Vpp at 3 MHz | -40 dB or better | -57.9 dB | -47.3 dB at ss_hot | schematic |
+| THD over 20 mismatch samples | -40 dB or better | | -48.8 dB at ss_cold | schematic |
+| Injected area against Cinj Vstep Tz | within 10 % | 0.48 % | 0.67 % at ss_cold | schematic |
+| Power, tt at 3.3 V | at most 8 mW | 6.47 mW | | schematic |
+| Echo burst, `make typ` | 80 to 125 kOhm | 96.6 kOhm | | schematic |
+| Echo burst after the tester sequence | 80 to 125 kOhm | 96.6 kOhm | 87.5 kOhm at ff_cold | schematic |
+| Start-up, supply ramp and power-down release | at most 5 us | 2.96 us | 3.73 us at ss_cold | schematic |
+| THD, stretch | -50 dB or better | -57.9 dB | -47.3 dB at ss_hot, missed | schematic |
+| Supply current in power-down, bias on | at most 200 uA | 173 uA | 176 uA at ff_cold | schematic |
+| Area after a word that wakes and injects | within 10 % | 0.43 % | 0.57 % at ss_cold | schematic |
+| Area of a second injection word | within 10 % | 0.43 % | 0.57 % at ss_cold | schematic |
+| Injector top plate on a reset | above -0.3 V | -18 mV | -22 mV at ff_cold | schematic |
+| fo against in | within 10 mV | 0 mV | 0 mV | schematic |
+| Noise of one Rf segment against 4kT/R | 0.9 to 1.1 | 1.00 | 1.00 | schematic |
+| Bias settling after the ramp | at most 2 us | 1.11 us | 1.51 us at ss_cold | schematic |
+| Noise on vb_p at 5 MHz | at most 1.5 nV/rtHz | 1.06 nV/rtHz | 1.33 nV/rtHz at ss_hot | schematic |
+| Level shifter delay into 50 fF | at most 10 ns | 4.0 ns | 6.1 ns at ss_hot | schematic |
+| Out gate on-resistance | at most 200 Ohm | 85 Ohm | 159 Ohm at ss_hot | schematic |
+
+The rows that no run measures yet (the real-number model, the controller's bench, reset test and routed timing) and every part not built yet (the drawn core and its extracted rows, the planted faults, the crossing runs) are listed in `signoff/pending`, which `make check` prints.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists the xschem cells into build/spice and compiles the co-simulation testers into build/cosim |
+| `make check` | The test command: builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make typ` | The whole macro with the controller in d_cosim at typical, printing burst_tz_kohm |
+| `make testmode` | The tester sequence on transistors at typical |
+| `make corners` | Every bench at the five corners |
+| `make mismatch` | The THD bench over 20 mismatch samples at ss_cold |
+| `make width` | The input device width sweep, writes doc/plots/width.png (needs matplotlib) |
+| `make extract` | Stops with a message: the core is not drawn yet |
+| `make linearity-long` | Stops with a message: the real-number model does not exist yet |
+
+CI runs `.ci/run`, which checks the tools and calls `make check`.
+
+## Tools
+
+The project needs the tools of the machine it is built on: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Icarus Verilog with ngspice's `ivlng` co-simulation library, Python 3 and the `signoff` command.
+`signoff` is the project's sign-off tool and is not part of this repository.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+`make width` also needs matplotlib from PyPI.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | Leaf cells as xschem schematics and symbols |
+| spice | The levels above them: ruftia_core, ruftia_channel and the macro ruftia |
+| rtl | The controller, ruftia_ctrl |
+| benches | ngspice benches, the controller's co-simulation and the testers |
+| signoff | The sign-off configuration, the locked limits and the pending list |
+| scripts | The width sweep |
+| tests | Unit tests of the scripts, with their cases in tests/cases |
+| doc | Datasheet, design review, design failures and plots |
