@@ -66,6 +66,7 @@ The rows that no run measures yet (the real-number model, the controller's bench
 | `make corners` | Every bench at the five corners |
 | `make mismatch` | The THD bench over 20 mismatch samples at ss_cold |
 | `make width` | The input device width sweep, writes doc/plots/width.png (needs matplotlib) |
+| `make curves` | The transimpedance and loop-gain curves of the datasheet at the five corners (needs matplotlib) |
 | `make extract` | Stops with a message: the core is not drawn yet |
 | `make linearity-long` | Stops with a message: the real-number model does not exist yet |
 
@@ -76,7 +77,7 @@ CI runs `.ci/run`, which checks the tools and calls `make check`.
 The project needs the tools of the machine it is built on: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Icarus Verilog with ngspice's `ivlng` co-simulation library, Python 3 and the `signoff` command.
 `signoff` is the project's sign-off tool and is not part of this repository.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-`make width` also needs matplotlib from PyPI.
+`make width` and `make curves` also need matplotlib from PyPI.
 
 ## Layout of the repository
 
@@ -87,6 +88,6 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | rtl | The controller, ruftia_ctrl |
 | benches | ngspice benches, the controller's co-simulation and the testers |
 | signoff | The sign-off configuration, the locked limits and the pending list |
-| scripts | The width sweep |
+| scripts | The width sweep and the datasheet's curves |
 | tests | Unit tests of the scripts, with their cases in tests/cases |
 | doc | Datasheet, design review, design failures and plots |
