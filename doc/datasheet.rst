@@ -23,15 +23,15 @@ Pins
      - Function
    * - in
      - in
-     - 0.7 to 1.0 V
+     - 0.79 to 1.00 V
      - CMUT element behind its pad and ESD load
    * - out
      - out
-     - 0.2 to 1.5 V
+     - 0.29 to 1.50 V
      - Output into 2 pF in parallel with 10 kOhm
    * - tbus
      - inout
-     - 0.2 to 1.5 V
+     - 0.29 to 1.50 V
      - Analog test bus, shared by eight channels, through 2 kOhm and a transmission gate
    * - iref
      - in
@@ -54,7 +54,7 @@ Pins
      - 0 V
      - Ground and substrate
 
-The output's DC level equals the input's, which is the gate-source voltage of the input device at 1.2 mA.
+The output's DC level equals the input's, which is the gate-source voltage of the input device at 1.2 mA (0.89 V at typical in ``testmode``), and a 1 Vpp signal swings 0.5 V either side of it.
 The reference current must flow before vdda rises. With the reference ramped together with vdda the bias lines take up to 2.5 us to settle.
 
 Operation
