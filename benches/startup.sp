@@ -50,8 +50,10 @@ meas tran final1 avg v(out) from=9.5u to=10u
 meas tran final2 avg v(out) from=23.5u to=24u
 let error1 = abs(v(out) - final1)
 let error2 = abs(v(out) - final2)
-let late1 = time*(error1 > 0.01)*(time >= 1u)*(time <= 10u)
-let late2 = time*(error2 > 0.01)*(time >= 14u)*(time <= 24u)
+
+* comparisons are spelt gt, ge and le, because > and < in a let redirect its output
+let late1 = time*(error1 gt 0.01)*(time ge 1u)*(time le 10u)
+let late2 = time*(error2 gt 0.01)*(time ge 14u)*(time le 24u)
 let settle_ramp_us = (vecmax(late1) - 1u)*1e6
 let settle_release_us = (vecmax(late2) - 14u)*1e6
 if settle_ramp_us < 0

@@ -55,3 +55,11 @@ Bias settling with a late reference
 When the 10 uA reference ramps up together with vdda, the bias lines take 1.5 to 2.5 us to settle and miss the 2 us target of ``bias`` at ss_cold, ff_hot and ss_hot with wcs passives.
 The 80 pF on vb_p is discharged only by the 120 uA of its branch.
 No fix is in the design yet. The benches hold the reference steady through the supply ramp, and the datasheet asks for the reference to be present before vdda rises.
+
+Start-up figure from a redirected comparison
+--------------------------------------------
+
+``startup`` first reported 2.96 us at typical and 3.73 us at ss_cold, while its waveform left the 10 mV band 0.64 us after the ramp.
+In an ngspice ``let``, ``>`` and ``<`` redirect the output to a file instead of comparing, so the band test multiplied by the error itself and the last time found was wrong.
+The bench now spells the comparisons ``gt``, ``ge`` and ``le``, and its figures agree with the waveform (0.64 us at typical, 0.99 us at ss_cold).
+No other bench compares inside a ``let``.

@@ -24,34 +24,34 @@ The input device is sized for noise against the total input capacitance: `make w
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ruftia.toml` on the schematic netlists (no block is drawn yet), at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and with 20 fixed-seed mismatch samples where a row asks for them.
+Every figure below comes from `signoff run signoff/ruftia.toml`, the run that `make check` makes, on the schematic netlists (no block is drawn yet), at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and with 20 fixed-seed mismatch samples where a row asks for them.
 Rows named in the first block are the specification's, the others are the project's own.
 
-| Row | Limit | Typical | Worst corner | Source |
-|---|---|---|---|---|
-| Transimpedance at 1 MHz | 80 to 125 kOhm | 98.1 kOhm | 88.2 kOhm at ff_cold | schematic |
-| -3 dB bandwidth | at least 15 MHz | 28.2 MHz | 22.2 MHz at ff_hot | schematic |
-| Peaking | under 1 dB | 0 dB | 0 dB | schematic |
-| Loop phase margin | at least 55 deg | 63.6 deg | 60.1 deg at ss_hot | schematic |
-| Input current noise at 5 MHz | at most 0.6 pA/rtHz | 0.44 pA/rtHz | 0.51 pA/rtHz at ss_hot | schematic |
-| THD, 1 Vpp at 3 MHz | -40 dB or better | -57.9 dB | -47.3 dB at ss_hot | schematic |
-| THD over 20 mismatch samples | -40 dB or better | | -48.8 dB at ss_cold | schematic |
-| Injected area against Cinj Vstep Tz | within 10 % | 0.48 % | 0.67 % at ss_cold | schematic |
-| Power, tt at 3.3 V | at most 8 mW | 6.47 mW | | schematic |
-| Echo burst, `make typ` | 80 to 125 kOhm | 96.6 kOhm | | schematic |
-| Echo burst after the tester sequence | 80 to 125 kOhm | 96.6 kOhm | 87.5 kOhm at ff_cold | schematic |
-| Start-up, supply ramp and power-down release | at most 5 us | 2.96 us | 3.73 us at ss_cold | schematic |
-| THD, stretch | -50 dB or better | -57.9 dB | -47.3 dB at ss_hot, missed | schematic |
-| Supply current in power-down, bias on | at most 200 uA | 173 uA | 176 uA at ff_cold | schematic |
-| Area after a word that wakes and injects | within 10 % | 0.43 % | 0.57 % at ss_cold | schematic |
-| Area of a second injection word | within 10 % | 0.43 % | 0.57 % at ss_cold | schematic |
-| Injector top plate on a reset | above -0.3 V | -18 mV | -22 mV at ff_cold | schematic |
-| fo against in | within 10 mV | 0 mV | 0 mV | schematic |
-| Noise of one Rf segment against 4kT/R | 0.9 to 1.1 | 1.00 | 1.00 | schematic |
-| Bias settling after the ramp | at most 2 us | 1.11 us | 1.51 us at ss_cold | schematic |
-| Noise on vb_p at 5 MHz | at most 1.5 nV/rtHz | 1.06 nV/rtHz | 1.33 nV/rtHz at ss_hot | schematic |
-| Level shifter delay into 50 fF | at most 10 ns | 4.0 ns | 6.1 ns at ss_hot | schematic |
-| Out gate on-resistance | at most 200 Ohm | 85 Ohm | 159 Ohm at ss_hot | schematic |
+| Row | Limit | Typical | Worst corner | Source | Run |
+|---|---|---|---|---|---|
+| Transimpedance at 1 MHz | 80 to 125 kOhm | 98.1 kOhm | 88.2 kOhm at ff_cold | schematic | `signoff run` |
+| -3 dB bandwidth | at least 15 MHz | 28.2 MHz | 22.2 MHz at ff_hot | schematic | `signoff run` |
+| Peaking | under 1 dB | 0 dB | 0 dB | schematic | `signoff run` |
+| Loop phase margin | at least 55 deg | 63.6 deg | 60.1 deg at ss_hot | schematic | `signoff run` |
+| Input current noise at 5 MHz | at most 0.6 pA/rtHz | 0.44 pA/rtHz | 0.51 pA/rtHz at ss_hot | schematic | `signoff run` |
+| THD, 1 Vpp at 3 MHz | -40 dB or better | -57.9 dB | -47.3 dB at ss_hot | schematic | `signoff run` |
+| THD over 20 mismatch samples | -40 dB or better | | -48.8 dB at ss_cold | schematic | `signoff run` |
+| Injected area against Cinj Vstep Tz | within 10 % | 0.48 % | 0.67 % at ss_cold | schematic | `signoff run` |
+| Power, tt at 3.3 V | at most 8 mW | 6.47 mW | | schematic | `signoff run` |
+| Echo burst, `make typ` | 80 to 125 kOhm | 96.6 kOhm | | schematic | `make typ` and `signoff run` |
+| Echo burst after the tester sequence | 80 to 125 kOhm | 96.6 kOhm | 87.5 kOhm at ff_cold | schematic | `signoff run` |
+| Start-up, supply ramp and power-down release | at most 5 us | 0.64 us | 0.99 us at ss_cold | schematic | `signoff run` |
+| THD, stretch | -50 dB or better | -57.9 dB | -47.3 dB at ss_hot, missed | schematic | `signoff run` |
+| Supply current in power-down, bias on | at most 200 uA | 173 uA | 176 uA at ff_cold | schematic | `signoff run` |
+| Area after a word that wakes and injects | within 10 % | 0.43 % | 0.57 % at ss_cold | schematic | `signoff run` |
+| Area of a second injection word | within 10 % | 0.43 % | 0.57 % at ss_cold | schematic | `signoff run` |
+| Injector top plate on a reset | above -0.3 V | -18 mV | -22 mV at ff_cold | schematic | `signoff run` |
+| fo against in | within 10 mV | 0 mV | 0 mV | schematic | `signoff run` |
+| Noise of one Rf segment against 4kT/R | 0.9 to 1.1 | 1.00 | 1.00 | schematic | `signoff run` |
+| Bias settling after the ramp | at most 2 us | 1.11 us | 1.51 us at ss_cold | schematic | `signoff run` |
+| Noise on vb_p at 5 MHz | at most 1.5 nV/rtHz | 1.06 nV/rtHz | 1.33 nV/rtHz at ss_hot | schematic | `signoff run` |
+| Level shifter delay into 50 fF | at most 10 ns | 4.0 ns | 6.1 ns at ss_hot | schematic | `signoff run` |
+| Out gate on-resistance | at most 200 Ohm | 85 Ohm | 159 Ohm at ss_hot | schematic | `signoff run` |
 
 The rows that no run measures yet (the real-number model, the controller's bench, reset test and routed timing) and every part not built yet (the drawn core and its extracted rows, the planted faults, the crossing runs) are listed in `signoff/pending`, which `make check` prints.
 
