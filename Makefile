@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/ruftia.toml
 BENCHES := ac loop noise thd inject startup typ testmode
 
-.PHONY: all netlists typ corners mismatch testmode width curves check extract linearity-long clean
+.PHONY: all netlists typ corners mismatch crossings testmode width curves check extract linearity-long clean
 
 all: netlists cosim
 
@@ -33,8 +33,24 @@ testmode: all
 corners: all
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 --out build/signoff/corners
 
+# each binding row at its worst corner, 20 fixed-seed samples
+MISMATCH := ac:ff_cold ac:ff_hot loop:ss_hot noise:ss_hot thd:ff_hot thd:ss_cold inject:ss_cold startup:tt
+
 mismatch: all
-	signoff sim $(CONFIG) thd --corner ss_cold --samples 20 --out build/signoff/mismatch
+	@for run in $(MISMATCH); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 20 --out build/signoff/mismatch/$$bench-$$corner || exit 1; \
+	done
+
+# crossings of the ranges that no corner holds, each block's shortest bench
+CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85
+BLOCK_BENCHES := level outsw inject_block bias ac loop
+
+crossings: all
+	@for run in $(CROSSINGS); do \
+	  corner=$${run%%:*}; at=$${run##*:}; \
+	  signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $$corner --at $$at --out build/signoff/crossings/$$corner-$$at || exit 1; \
+	done
 
 width: all
 	python3 scripts/width.py
@@ -43,9 +59,6 @@ check: all
 	python3 -m unittest discover -s tests -v
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
-
-extract:
-	@echo "make extract: the core is not drawn yet, so there is nothing to extract" >&2; exit 1
 
 linearity-long:
 	@echo "make linearity-long: the real-number model does not exist yet" >&2; exit 1

@@ -1,13 +1,12 @@
-ruftia_bias with the devices of one channel, operating point, vb_p noise and supply ramp
+ruftia_bias with the devices of one channel, operating point, vb_p noise and start-up
 
 * supplies, one meter per block
-* the reference is steady through the ramp, as from an external source, and its
-* current passes the bias meter
+* the reference current passes the bias meter, and its waveform is set before each ramp
 vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
 vbias vdda vdda_bias 0
 vamp vdda vdda_amp 0
 vfollower vdda vdda_follower 0
-iref vdda_bias iref dc 10u ac 1
+iref vdda_bias iref dc 10u ac 1 pwl(0 10u 1u 10u)
 rref vdda_bias iref 10meg
 
 xbias iref vb_p vb_pc vb_nc vb_n vdda_bias 0 ruftia_bias
@@ -39,21 +38,60 @@ echo "v1_v = $&v1_v"
 echo "v3_v = $&v3_v"
 echo "i_bias_ma = $&i_bias_ma"
 
+* start-up pull-down and every line at the operating point
+let pulldown_na = 1e9*abs(@n.xbias.xmstp.nsg13_hv_pmos[ids])
+echo "pulldown_na = $&pulldown_na"
+set oplines = ( )
+foreach line vb_p vb_pc vb_nc vb_n
+  let value = v($line)
+  set oplines = ( $oplines "$&value" )
+end
+
 * every noise source of the deck counts, the channel's own devices included
 noise v(vb_p) iref lin 1 5meg 5meg 1
 let vbp_noise_nv = 1e9*noise1.onoise_spectrum
 echo "vbp_noise_nv = $&vbp_noise_nv"
 
-* settling after the end of the ramp, against the last sample of each line
+* settling after vdda and iref are both up, against the last sample of each line
+* cases: reference steady through the ramp, rising with vdda, and rising from 1 us to 2 us
 save v(vb_p) v(vb_pc) v(vb_nc) v(vb_n)
-tran 2n 8u 0 5n
-let last = length(time) - 1
-let latest = 0
-foreach line vb_p vb_pc vb_nc vb_n
-  let error = abs(v($line) - v($line)[last])
-  let latest = max(latest, vecmax(time*(error gt 1m)))
+set slowest = 0
+set spread = 0
+foreach case 1 2 3
+  set name = steady
+  set from = 1u
+  alter @iref[pwl] = [ 0 10u 1u 10u ]
+  if $case eq 2
+    set name = together
+    alter @iref[pwl] = [ 0 0 1u 10u ]
+  end
+  if $case eq 3
+    set name = late
+    set from = 2u
+    alter @iref[pwl] = [ 0 0 1u 0 2u 10u ]
+  end
+  tran 2n 10u 0 5n
+  let last = length(time) - 1
+  let latest = 0
+  let index = 0
+  foreach line vb_p vb_pc vb_nc vb_n
+    let error = abs(v($line) - v($line)[last])
+    let latest = max(latest, vecmax(time*(error gt 1m)))
+    let index = index + 1
+    let away = abs(v($line)[last] - $oplines[$&index])
+    let spread = max($spread, away)
+    set spread = "$&spread"
+  end
+  let settle = max(0, 1e6*(latest - $from))
+  echo "settle_{$name}_us = $&settle"
+  let slowest = max($slowest, settle)
+  set slowest = "$&slowest"
 end
-let settle_us = 1e6*(latest - 1u)
-echo "settle_us = $&settle_us"
+echo "settle_us = $slowest"
+
+* every case starts from an unpowered bias, and a second state would leave a line away from the
+* operating point at the end
+let state_spread_mv = 1e3*$spread
+echo "state_spread_mv = $&state_spread_mv"
 .endc
 .end

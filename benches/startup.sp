@@ -1,4 +1,4 @@
-ruftia start-up from a supply ramp and from power-down
+ruftia start-up from a supply ramp, with a late reference and from power-down
 .include $ROOT/spice/ruftia_core.spice
 .include $ROOT/spice/ruftia_channel.spice
 .include $ROOT/spice/ruftia.spice
@@ -6,10 +6,10 @@ ruftia start-up from a supply ramp and from power-down
 .param vblock=0.75
 .option method=gear reltol=1e-4
 
-* supplies ramp together over 1 us
+* supplies ramp together over 1 us, the reference is steady in the first run
 vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
 vddd vddd 0 dc {vddd} pwl(0 0 1u {vddd})
-iref vdda iref 10u
+iref vdda iref dc 10u pwl(0 10u 1u 10u)
 rref vdda iref 10meg
 
 * power-down from 10 us to 14 us, output enable follows, both through kit cells
@@ -66,6 +66,7 @@ let settle_us = settle_ramp_us
 if settle_release_us > settle_us
   let settle_us = settle_release_us
 end
+set slowest = "$&settle_us"
 
 * power after settling and in power-down, every supply with the reference current
 let pa = -v(vdda)*i(vdda)
@@ -77,8 +78,28 @@ let power_mw = (pa_on + pd_on)*1e3
 let down_supply_ua = -ia_down*1e6
 echo "settle_ramp_us = $&settle_ramp_us"
 echo "settle_release_us = $&settle_release_us"
-echo "settle_us = $&settle_us"
 echo "power_mw = $&power_mw"
 echo "down_supply_ua = $&down_supply_ua"
+
+* reference rising with vdda, then from 1 us to 2 us, settling timed from the end of its rise
+foreach case 1 2
+  set name = together
+  set from = 1u
+  alter @iref[pwl] = [ 0 0 1u 10u ]
+  if $case eq 2
+    set name = late
+    set from = 2u
+    alter @iref[pwl] = [ 0 0 1u 0 2u 10u ]
+  end
+  tran 2n 10u 0 10n uic
+  meas tran final avg v(out) from=9.5u to=10u
+  let error = abs(v(out) - final)
+  let outside = time*(error gt 0.01)*(time ge $from)
+  let settle = max(0, (vecmax(outside) - $from)*1e6)
+  echo "settle_{$name}_us = $&settle"
+  let slowest = max($slowest, settle)
+  set slowest = "$&slowest"
+end
+echo "settle_us = $slowest"
 .endc
 .end

@@ -26,12 +26,13 @@ rcmut in cmut_dc 200k
 cblock cmut_dc 0 100n
 cpad in 0 1.5p
 
-* the cmut carries no dc, so its dc block is charged to the operating point of in by a
-* buffered copy of in until 2.3 us, ahead of the power-down at 2.47 us
+* the cmut carries no dc, so its dc block tracks a buffered copy of in through 0.1 ohm
+* (10 ns into 100 nF) and is released at 2.3 us, a microsecond after in has settled and
+* ahead of the power-down at 2.47 us
 eprecharge precharge 0 in 0 1
 sprecharge precharge cmut_dc hold 0 precharge_switch
 vhold hold 0 pwl(0 1 2.3u 1 2.31u 0)
-.model precharge_switch sw vt=0.5 ron=10 roff=1e12
+.model precharge_switch sw vt=0.5 ron=0.1 roff=1e12
 
 xdut in out tbus iref pd oe te inj step vddd vdda 0 ruftia
 rload out 0 10k
@@ -41,7 +42,7 @@ cbus tbus 0 5p
 
 .control
 set num_threads=1
-save v(out) v(tbus) i(vsense) i(vdda) v(xdut.xchannel.xinject.bot) v(xdut.xchannel.xinject.top)
+save v(out) v(tbus) v(in) v(xdut.xchannel.fo) v(cmut_dc) i(vsense) i(vdda) v(xdut.xchannel.xinject.bot) v(xdut.xchannel.xinject.top)
 tran 1n 34u 0 1n
 
 * supply current with channel 0 powered down, and on
@@ -85,6 +86,11 @@ let wake_area_vns = (base1*200n - area1)*1e9
 * top plate when a reset opens the injector with its step high
 meas tran reset_top_min_v min v(xdut.xchannel.xinject.top) from=27.9u to=28.5u
 
+* fo against in while the channel is quiet in normal mode
+let fo_in = v(xdut.xchannel.fo) - v(in)
+meas tran fo_in_avg avg fo_in from=30.3u to=31u
+let fo_offset_mv = fo_in_avg*1e3
+
 * echo through the whole circuit at 5 MHz
 meas tran baseline avg v(out) from=30u to=31u
 let omega = 2*pi*5e6
@@ -110,6 +116,7 @@ echo "vstep_v = $&vstep_v"
 echo "wake_area_vns = $&wake_area_vns"
 echo "wake_area_error_pct = $&wake_area_error_pct"
 echo "second_area_error_pct = $&second_area_error_pct"
+echo "fo_offset_mv = $&fo_offset_mv"
 echo "burst_tz_kohm = $&burst_tz_kohm"
 .endc
 .end

@@ -52,15 +52,3 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CC model=cap_cmim w=15u l=15u m=1 spi
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l25 lab=v2}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l26 lab=vssa}
 T {compensation, sets the crossover near 90 mhz} 360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 500 -30 0 1 {name=l27 lab=v2}
-C {devices/lab_pin.sym} 500 30 0 1 {name=l28 lab=vssa}
-T {wiring of v2} 560 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 500 -230 0 1 {name=l29 lab=v1}
-C {devices/lab_pin.sym} 500 -170 0 1 {name=l30 lab=vssa}
-T {wiring of v1} 560 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 -400 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 500 -430 0 1 {name=l31 lab=in}
-C {devices/lab_pin.sym} 500 -370 0 1 {name=l32 lab=vssa}
-T {wiring of in} 560 -410 0 0 0.2 0.2 {}

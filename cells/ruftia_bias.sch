@@ -187,3 +187,29 @@ C {sg13g2_pr/cap_cpara.sym} 4200 2000 0 0 {name=CW3 model=cparasitic C=5f spicep
 C {devices/lab_pin.sym} 4200 1970 0 1 {name=l99 lab=vbs0}
 C {devices/lab_pin.sym} 4200 2030 0 1 {name=l100 lab=vssa}
 T {wiring of vbs0} 4260 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -800 0 0 {name=MSTS l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5620 -830 0 1 {name=l101 lab=vdda}
+C {devices/lab_pin.sym} 5580 -800 0 0 {name=l102 lab=vb_p}
+C {devices/lab_pin.sym} 5620 -770 0 1 {name=l103 lab=ready}
+C {devices/lab_pin.sym} 5620 -800 0 1 {name=l104 lab=vdda}
+T {m4p at 1/30 on the filtered line, outruns mstk 30 to 90 mv above the settled vb_p} 5660 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 -600 0 0 {name=MSTK l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5620 -630 0 1 {name=l105 lab=ready}
+C {devices/lab_pin.sym} 5580 -600 0 0 {name=l106 lab=iref}
+C {devices/lab_pin.sym} 5620 -570 0 1 {name=l107 lab=sstk}
+C {devices/lab_pin.sym} 5620 -600 0 1 {name=l108 lab=vssa}
+T {one reference unit, 3.3 ua, two thirds of what msts gives at the settled vb_p} 5660 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5600 -400 0 0 {name=RSTK w=1u l=173.1u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 5600 -430 0 1 {name=l109 lab=sstk}
+C {devices/lab_pin.sym} 5600 -370 0 1 {name=l110 lab=vssa}
+T {as rns} 5660 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -200 0 0 {name=MSTP l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5620 -230 0 1 {name=l111 lab=vb_p}
+C {devices/lab_pin.sym} 5580 -200 0 0 {name=l112 lab=ready}
+C {devices/lab_pin.sym} 5620 -170 0 1 {name=l113 lab=vssa}
+C {devices/lab_pin.sym} 5620 -200 0 1 {name=l114 lab=vdda}
+T {up to 0.6 ma out of the 80 pf while ready is low, vsg below -0.7 v once settled} 5660 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 2200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 4200 2170 0 1 {name=l115 lab=ready}
+C {devices/lab_pin.sym} 4200 2230 0 1 {name=l116 lab=vssa}
+T {wiring of ready} 4260 2190 0 0 0.2 0.2 {}

@@ -33,7 +33,3 @@ C {devices/lab_pin.sym} -20 -400 0 0 {name=l13 lab=pd_b}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l14 lab=vssa}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l15 lab=vssa}
 T {power-down switch in the sink} 60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 500 -30 0 1 {name=l16 lab=fo}
-C {devices/lab_pin.sym} 500 30 0 1 {name=l17 lab=vssa}
-T {wiring of fo} 560 -10 0 0 0.2 0.2 {}

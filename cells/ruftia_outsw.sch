@@ -4,18 +4,23 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=out}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=oe}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=fo}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
-T {52 to 86 ohm over 0.35 to 1.35 V at tt; vgs stays under 3.3 V over the swing, so minimum L} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MP1 l=0.6u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=out}
+T {p-well on out removes the body effect, 53 to 83 ohm over the swing at ss_hot; vgs stays under 3.3 v, so minimum l} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MP1 l=0.6u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l5 lab=fo}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l6 lab=oe_b}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l7 lab=out}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l8 lab=vdda}
-T {helps only near the top of the swing; rated L since its gate holds vdda when open} 60 230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l8 lab=fo}
+T {n-well on fo, which stays above out when the gate is open; rated l since its gate holds vdda when open} 60 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 0 600 0 0 {name=DW model=isolbox l=10u w=16u spiceprefix=X}
+C {devices/lab_pin.sym} 0 540 0 1 {name=l21 lab=out}
+C {devices/lab_pin.sym} 0 600 0 1 {name=l22 lab=vdda}
+C {devices/lab_pin.sym} 0 660 0 1 {name=l23 lab=vssa}
+T {isolated p-well of mn1, its junction on the 2 pf side} 60 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R1 w=1e-6 l=7.47e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l9 lab=fo}
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l10 lab=mid}
@@ -36,6 +41,10 @@ C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=C1 model=cparasitic C=2f spiceprefi
 C {devices/lab_pin.sym} 2600 -30 0 1 {name=l19 lab=mid}
 C {devices/lab_pin.sym} 2600 30 0 1 {name=l20 lab=vssa}
 T {wire load} 2660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 250 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 2600 220 0 1 {name=l24 lab=fo}
+C {devices/lab_pin.sym} 2600 280 0 1 {name=l25 lab=vssa}
+T {n-well of mp1 to the substrate, about 100 um2} 2660 230 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=fo}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=tbus}

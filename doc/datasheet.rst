@@ -54,8 +54,8 @@ Pins
      - 0 V
      - Ground and substrate
 
-The output's DC level equals the input's, which is the gate-source voltage of the input device at 1.2 mA (0.89 V at typical in ``testmode``), and a 1 Vpp signal swings 0.5 V either side of it.
-The reference current must flow before vdda rises. With the reference ramped together with vdda the bias lines take up to 2.5 us to settle.
+The output's DC level equals the input's, which is the gate-source voltage of the input device at 1.2 mA (0.81 V at typical in ``testmode``), and a 1 Vpp signal swings 0.5 V either side of it.
+The reference current may rise together with vdda or after it. A start-up path in the bias generator pulls the vb_p filter to its level, and the bias lines settle within 1.75 us of the later of the two (``bias`` at ss_cold).
 
 Operation
 ---------

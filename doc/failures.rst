@@ -53,8 +53,15 @@ Bias settling with a late reference
 -----------------------------------
 
 When the 10 uA reference ramps up together with vdda, the bias lines take 1.5 to 2.5 us to settle and miss the 2 us target of ``bias`` at ss_cold, ff_hot and ss_hot with wcs passives.
-The 80 pF on vb_p is discharged only by the 120 uA of its branch.
-No fix is in the design yet. The benches hold the reference steady through the supply ramp, and the datasheet asks for the reference to be present before vdda rises.
+The 80 pF on vb_p is discharged only by the 120 uA of its branch, and its linear settling (about 0.3 us) then starts about 1 V away.
+A start-up path now pulls vb_p down with up to 0.6 mA (MSTP) until a 1/30 copy of M4's replica on the filtered line (MSTS) outruns one reference unit (MSTK), 30 to 90 mV above the final value.
+The path then carries under 1e-12 nA (row ``bias_startup_off``), and every ramp ends in the same operating point (row ``bias_single_state``).
+``bias`` gives at most 1.75 us at ss_cold with the reference steady, rising with vdda or rising 1 us late, and ``startup`` at most 0.76 us.
+vb_nc is now the latest line, and the reference node's own 5 pF limits the rest.
+
+A first start-up comparator with hysteresis released at ff_hot while the reference node was still charging, and the hysteresis kept the pull-down from returning, so the tail grew to 1.9 us.
+The comparator has no hysteresis, and its sink tracks the reference node as it settles.
+A switched boost of the vb_nc replica put steps of 90 to 170 mV on that line when it was switched off, because its PMOS coupled gate charge into the node that MPN and MPK copy, so it was dropped.
 
 Start-up figure from a redirected comparison
 --------------------------------------------
@@ -63,3 +70,19 @@ Start-up figure from a redirected comparison
 In an ngspice ``let``, ``>`` and ``<`` redirect the output to a file instead of comparing, so the band test multiplied by the error itself and the last time found was wrong.
 The bench now spells the comparisons ``gt``, ``ge`` and ``le``, and its figures agree with the waveform (0.64 us at typical, 0.99 us at ss_cold).
 No other bench compares inside a ``let``.
+
+Distortion in the output gate
+-----------------------------
+
+At ss_hot ``thd`` gave -47.3 dB at out while fo itself was at -65 dB.
+The out gate's NMOS carried its bulk on vssa, so its threshold rose with the signal and the on-resistance ran from 73 to 159 Ohm over 0.35 to 1.35 V against the 10 kOhm load, outside the loop.
+The NMOS now sits in an isolated p-well tied to out and the PMOS in an n-well tied to fo, which removes the body effect of both, and the gate is 40 um over 20 um.
+The on-resistance runs from 53 to 83 Ohm at ss_hot (``outsw``), THD at out is -57.9 dB there, and ``thd`` prints the THD at fo beside that at out.
+A lower on-resistance couples the 2 pF load more tightly to the follower and costs phase margin, which is why the gate was not made wider (60 um over 60 um gave -62.7 dB and 58.2 deg at ss_hot, against 58.9 deg for the chosen size).
+
+Tester sequence off its operating point
+---------------------------------------
+
+``testmode`` charged the CMUT's DC block through 10 Ohm into 100 nF and released it at 2.3 us, about one time constant after ``in`` had settled.
+The block stayed about 0.27 V short, the 200 kOhm then carried 1.3 uA through Rf for the rest of the run, and out sat at 0.89 V against 0.81 V in ``typ``.
+The block now tracks a buffered copy of ``in`` through 0.1 Ohm (10 ns) until its release, and ``testmode`` prints fo against in over 30.3 to 31 us, held within 10 mV by the row ``testmode_offset`` (at most 0.65 mV over the five corners).

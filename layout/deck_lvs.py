@@ -1,0 +1,49 @@
+"""LVS of the drawn core by the kit's KLayout deck, which extracts the follower's isolbox.
+
+signoff's LVS cannot read an isolbox in the schematic, so this run stands in for it.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LAYOUT = Path(os.environ.get("LAYOUT_DIR", ROOT / "build/layout"))
+SCHEMATICS = ["spice/ruftia_core.spice", "build/spice/ruftia_amp.spice", "build/spice/ruftia_follower.spice",
+              "build/spice/ruftia_feedback.spice"]
+DECK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs"
+
+
+def deck_netlist(texts):
+    """The schematic as the deck reads it: kit devices by element letter, not as subcircuit calls."""
+    text = re.sub(r"(?m)^X([MRCD])", r"\1", "\n".join(texts))
+    # The deck joins nBuLay to no NWell, so the isolbox's well pin is left on a net of its own here.
+    # The netlist that the pex check compares holds the whole isolbox, well pin on vdda included.
+    return re.sub(r"(?m)^(DW \S+) \S+ (\S+ isolbox)", r"\1 isolbox_well \2", text)
+
+
+def main():
+    work = LAYOUT / "deck_lvs"
+    work.mkdir(parents=True, exist_ok=True)
+    texts = [(ROOT / name).read_text() for name in SCHEMATICS]
+    netlist = work / "ruftia_core.cdl"
+    netlist.write_text("* ruftia_core for the kit's LVS deck\n" + deck_netlist(texts))
+    settings = {"input": LAYOUT / "ruftia_core.gds", "topcell": "ruftia_core", "schematic": netlist, "report": work / "ruftia_core.lvsdb",
+                "target_netlist": work / "layout.cir", "log": work / "deck.log", "run_mode": "flat", "thr": 1}
+    command = ["klayout", "-b", "-r", str(DECK)] + [word for key, value in settings.items() for word in ("-rd", f"{key}={value}")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (work / "run.log").write_text(done.stdout + done.stderr)
+    if "LVS Total Run time" not in done.stdout:
+        print(f"ruftia_core: the kit's LVS deck stopped early; see {work / 'run.log'}")
+        return 1
+    if "Congratulations! Netlists match." not in done.stdout:
+        print(f"ruftia_core: no match by the kit's LVS deck; see {work / 'ruftia_core.lvsdb'}")
+        return 1
+    print("ruftia_core: layout and schematic match by the kit's LVS deck")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

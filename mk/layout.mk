@@ -1,0 +1,33 @@
+LAYOUT_DIR := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout lvs-core layout-plot
+
+# the drawn core and its own extraction are part of every build, since signoff run reads both
+all: layout
+
+layout: $(LAYOUT_DIR)/ruftia_core.gds $(LAYOUT_DIR)/ruftia_core.spice
+
+$(LAYOUT_DIR)/ruftia_core.gds: layout/ruftia_core.tcl layout/finish_gds.py
+	@mkdir -p $(LAYOUT_DIR)
+	$(MAGIC) layout/ruftia_core.tcl > $(LAYOUT_DIR)/draw.log 2>&1 || { tail -20 $(LAYOUT_DIR)/draw.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/finish_gds.py $@
+
+$(LAYOUT_DIR)/ruftia_core.spice: $(LAYOUT_DIR)/ruftia_core.gds layout/extract_core.tcl
+	$(MAGIC) layout/extract_core.tcl > $(LAYOUT_DIR)/extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/extract.log; exit 1; }
+	@grep -q '^XDW .* isolbox ' $@ || { echo "$@: no isolbox"; rm -f $@; exit 1; }
+
+lvs-core: netlists layout
+	python3 layout/deck_lvs.py
+
+# the channel's benches on the extracted core; they simulate it once signoff/ruftia.toml gives the core its layout
+extract: netlists layout
+	signoff run signoff/ruftia_core.toml
+	python3 layout/deck_lvs.py
+	signoff sim $(CONFIG) ac loop noise --samples 0 --out build/signoff/extracted
+
+layout-plot: doc/plots/core_layout.png
+
+doc/plots/core_layout.png: $(LAYOUT_DIR)/ruftia_core.gds scripts/core_layout_png.py
+	$(KLAYOUT_PYTHON) scripts/core_layout_png.py $< $@
