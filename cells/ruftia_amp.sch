@@ -18,12 +18,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vssa}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
 T {minimum of make width at 1.2 ma, flat from 180 u to 360 u} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M2 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M2 l=0.45u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=v2}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=vb_nc}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=v1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=vssa}
-T {cascode, keeps the v1 pole far above crossover} 60 -210 0 0 0.2 0.2 {}
+T {cascode, 200 u so it stays saturated with v2 at its lowest at ff_hot} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=0.4u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l9 lab=v3}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l10 lab=vb_pc}

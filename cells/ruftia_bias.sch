@@ -131,12 +131,12 @@ C {devices/lab_pin.sym} 4180 -800 0 0 {name=l66 lab=vbs0}
 C {devices/lab_pin.sym} 4220 -770 0 1 {name=l67 lab=vbnc0}
 C {devices/lab_pin.sym} 4220 -800 0 1 {name=l68 lab=vdda}
 T {three units, 10 ua} 4260 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 -600 0 0 {name=M2R l=0.45u w=0.85u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 -600 0 0 {name=M2R l=0.45u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 -630 0 1 {name=l69 lab=vbnc0}
 C {devices/lab_pin.sym} 4180 -600 0 0 {name=l70 lab=vbnc0}
 C {devices/lab_pin.sym} 4220 -570 0 1 {name=l71 lab=v1r}
 C {devices/lab_pin.sym} 4220 -600 0 1 {name=l72 lab=vssa}
-T {m2 at its current density} 4260 -610 0 0 0.2 0.2 {}
+T {1.7 u, m2 of 200 u at its current density, so v1 holds} 4260 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4200 -400 0 0 {name=RN w=1u l=153.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4200 -430 0 1 {name=l73 lab=v1r}
 C {devices/lab_pin.sym} 4200 -370 0 1 {name=l74 lab=vssa}
@@ -155,12 +155,12 @@ C {devices/lab_pin.sym} 4180 400 0 0 {name=l80 lab=vbs0}
 C {devices/lab_pin.sym} 4220 430 0 1 {name=l81 lab=vbn0}
 C {devices/lab_pin.sym} 4220 400 0 1 {name=l82 lab=vdda}
 T {eight units, 27 ua} 4260 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 600 0 0 {name=MSR l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 600 0 0 {name=MSR l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 570 0 1 {name=l83 lab=vbn0}
 C {devices/lab_pin.sym} 4180 600 0 0 {name=l84 lab=vbn0}
 C {devices/lab_pin.sym} 4220 630 0 1 {name=l85 lab=vskr}
 C {devices/lab_pin.sym} 4220 600 0 1 {name=l86 lab=vssa}
-T {ms at 1/20, trimmed for the 10% a narrow device gains} 4260 590 0 0 0.2 0.2 {}
+T {4 u, ms of 80 u at 1/20, 0.53 ma in ms at tt} 4260 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 800 0 0 {name=MSWR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 770 0 1 {name=l87 lab=vskr}
 C {devices/lab_pin.sym} 4180 800 0 0 {name=l88 lab=vdda}

@@ -21,12 +21,12 @@ C {devices/lab_pin.sym} 300 -60 0 1 {name=l5 lab=fo}
 C {devices/lab_pin.sym} 300 0 0 1 {name=l6 lab=vdda}
 C {devices/lab_pin.sym} 300 60 0 1 {name=l7 lab=vssa}
 T {isolated p-well of the follower} 360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MS l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MS l=1u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l8 lab=fo}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l9 lab=vb_n}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l10 lab=vsk}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l11 lab=vssa}
-T {0.5 ma sink, l 1 u for a stiff source} 60 -210 0 0 0.2 0.2 {}
+T {0.5 ma sink, l 1 u for a stiff source, 80 u to stay saturated at the bottom of fo at ff_hot} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MSW l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l12 lab=vsk}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l13 lab=pd_b}

@@ -111,3 +111,33 @@ Second review
      - Serious
      - ``testmode`` measures the supply current while the controller holds the channel down, and the area of the pulse on tbus after the word that wakes the channel and injects into it.
      - Rows ``powerdown_supply`` and ``wake_injection`` from ``testmode``.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed against the specification with the same rules, from its own bench waveforms and figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss_hot ``thd`` gave -65.2 dB at fo and -47.3 dB at out. The out gate (85 to 159 Ohm over the corners, varying with the signal) sits outside the loop and divides against the 10 kOhm load.
+     - Serious for the stretch row
+     - The out-gate NMOS sits in an isolated p-well tied to out and the PMOS in an n-well tied to fo, so neither has body effect, and the on-resistance is 53 to 83 Ohm over 0.35 to 1.35 V at ss_hot. The loop is still closed at fo, so the architecture is unchanged. At ff_hot, where the input sits lowest, the cascode M2 and the follower's sink MS were widened so that they stay saturated at the bottom of the swing.
+     - ``thd`` prints ``thd_fo_db`` beside ``thd_db``. Rows ``thd`` and ``thd_low`` at every corner, ``output_gate`` from ``outsw``.
+   * - D2
+     - ``testmode`` charged the DC block through 10 Ohm into 100 nF and released it one time constant after ``in`` settled. The block stayed 0.27 V short, 1.3 uA flowed through Rf, and out sat at 0.89 V against 0.81 V in ``typ``.
+     - Serious for the bench
+     - The block tracks a buffered copy of ``in`` through 0.1 Ohm until its release at 2.3 us.
+     - Row ``testmode_offset``, fo against in over 30.3 to 31 us, within 10 mV.
+   * - D3
+     - Start-up was shown only with the reference current steady through the supply ramp. With the reference rising together with vdda the bias lines took up to 2.5 us.
+     - Serious
+     - A start-up path pulls the vb_p filter down until a copy of the replica on the filtered line outruns one reference unit, then turns off. The datasheet no longer asks for the reference before vdda.
+     - ``startup`` with the reference steady, rising with vdda and rising 1 us late, ``settle_us`` the latest of every event. Rows ``bias_settling``, ``bias_startup_off`` and ``bias_single_state`` from ``bias``.

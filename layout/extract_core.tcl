@@ -16,7 +16,13 @@ extract all
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o $out/ruftia_core_magic.spice
+# ext2spice does not follow the extract path, so it is given the folder of the .ext files
+file delete -force $out/ruftia_core_magic.spice
+ext2spice -p $out -o $out/ruftia_core_magic.spice
+if {![file exists $out/ruftia_core_magic.spice]} {
+    puts stderr "ext2spice wrote no netlist"
+    exit 1
+}
 
 # node of the layer drawn at x y, in um
 proc node {layer x y} {

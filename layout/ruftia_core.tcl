@@ -1,7 +1,7 @@
-# wiring budget against the 4 deg of phase margin that the schematic leaves at ss_hot,
-# from the loop bench with 50 fF more on one net at a time
-#   v2: up to 100 fF, under 0.1 deg, since the 340 fF of cc dominate
-#   v1: up to 30 fF, 0.1 deg, so m2 sits beside m1 on one short strap
+# wiring budget against the 5 deg of phase margin that the schematic leaves at ss_hot,
+# from the loop bench with each budget added on one net at a time
+#   v2: up to 100 fF, 0.7 deg, since a lower crossover keeps less of the lead from rf and cf
+#   v1: up to 40 fF, 0.1 deg, so m2 sits beside m1 on one short strap
 #   in: up to 50 fF, under 0.1 deg and 2 % of ctot for the noise
 #   fo: up to 60 fF, 0.3 deg, on top of the isolated well's own junction
 #   in to fb outside cf: up to 3 fF, since it adds to cf and lowers the bandwidth
@@ -127,7 +127,7 @@ sg13g2::subconn_guard_draw
 rect m1 14.35 0.3 14.65 [expr {$m1bottom + 0.3}]
 
 # cascode, v1 strap shared with m1
-set m2 [device M2 sg13_hv_nmos 30 12 [dict merge $nmos {w 10 l 0.45 nf 10}]] ;# 100u, v1 pole far above crossover
+set m2 [device M2 sg13_hv_nmos 30 12 [dict merge $nmos {w 20 l 0.45 nf 10}]] ;# 200u, stays saturated with v2 at its lowest at ff_hot
 strap $m1 {} 16 [expr {[strip $m1 0] - 0.2}] [expr {[strip $m2 10] + 0.2}]
 strap $m2 [every 1 9] 16
 strap $m2 [every 0 10] 9.5 "" 36.6
@@ -140,7 +140,7 @@ rect m1 [expr {[strip $mcl 0] - 0.13}] 0.3 [expr {[strip $mcl 0] + 0.13}] 9.0
 set pdgate [gates $mcl]
 
 # follower sink and its power-down switch
-set ms [device MS sg13_hv_nmos 41 12 [dict merge $nmos {w 10 l 1 nf 4}]] ;# 40u at l 1u, stiff 0.5 ma sink
+set ms [device MS sg13_hv_nmos 41 12 [dict merge $nmos {w 20 l 1 nf 4}]] ;# 80u at l 1u, stiff 0.5 ma sink saturated at the bottom of fo
 set msw [device MSW sg13_hv_nmos 47 12 [dict merge $nmos {w 10 l 0.45 nf 4}]] ;# 40u, drop under 20 mv
 strap $ms [every 0 4] 14.5 "" [expr {[strip $msw 3] + 0.2}]
 strap $msw {1 3} 14.5

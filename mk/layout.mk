@@ -15,8 +15,10 @@ $(LAYOUT_DIR)/ruftia_core.gds: layout/ruftia_core.tcl layout/finish_gds.py
 	$(KLAYOUT_PYTHON) layout/finish_gds.py $@
 
 $(LAYOUT_DIR)/ruftia_core.spice: $(LAYOUT_DIR)/ruftia_core.gds layout/extract_core.tcl
+	rm -f $@ $(LAYOUT_DIR)/ruftia_core_magic.spice
 	$(MAGIC) layout/extract_core.tcl > $(LAYOUT_DIR)/extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/extract.log; exit 1; }
 	@grep -q '^XDW .* isolbox ' $@ || { echo "$@: no isolbox"; rm -f $@; exit 1; }
+	@test $@ -nt $< || { echo "$@: older than the layout"; rm -f $@; exit 1; }
 
 lvs-core: netlists layout
 	python3 layout/deck_lvs.py
