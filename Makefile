@@ -42,9 +42,9 @@ mismatch: all
 	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 20 --out build/signoff/mismatch/$$bench-$$corner || exit 1; \
 	done
 
-# crossings of the ranges that no corner holds, each block's shortest bench
+# crossings of the ranges that no corner holds: each block's shortest bench, and thd for the headroom
 CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85
-BLOCK_BENCHES := level outsw inject_block bias ac loop
+BLOCK_BENCHES := level outsw inject_block bias ac loop thd
 
 crossings: all
 	@for run in $(CROSSINGS); do \

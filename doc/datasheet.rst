@@ -117,6 +117,18 @@ Characteristics
 The curves come from ``make curves`` (the ``ac`` and ``loop`` benches at the five corners).
 The loop is broken between fo and fb by double injection, with the feedback network left as the follower's load.
 
+Layout
+------
+
+.. image:: plots/core_layout.png
+
+The core (amplifier, follower and feedback network) is drawn by ``layout/ruftia_core.tcl`` with the kit's Magic device generators and measures 88 um by 81.6 um.
+M1 sits beside the ``in`` pin in its own substrate ring, with a tied-off finger at each end.
+The four Rf bars run beside Cf at the left edge, with ``in`` and ``fb`` about 6 um apart.
+The PMOS group shares one n-well at the top, and the follower sits in its isolated p-well at the lower right.
+Every port is on metal at the edge of the core.
+The picture is made by ``make layout-plot``.
+
 Limits of use
 -------------
 

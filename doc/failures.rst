@@ -86,3 +86,29 @@ Tester sequence off its operating point
 ``testmode`` charged the CMUT's DC block through 10 Ohm into 100 nF and released it at 2.3 us, about one time constant after ``in`` had settled.
 The block stayed about 0.27 V short, the 200 kOhm then carried 1.3 uA through Rf for the rest of the run, and out sat at 0.89 V against 0.81 V in ``typ``.
 The block now tracks a buffered copy of ``in`` through 0.1 Ohm (10 ns) until its release, and ``testmode`` prints fo against in over 30.3 to 31 us, held within 10 mV by the row ``testmode_offset`` (at most 0.65 mV over the five corners).
+
+Distortion at ff_hot
+--------------------
+
+Once the out gate was mended, ff_hot became the worst corner at -48.0 dB on the extracted core.
+The input sits at 0.72 V there, so a 1 Vpp output takes fo down to 0.22 V and v2 down to 0.78 V, where the cascode M2 (100 um, 0.33 V of overdrive with v1 at 0.44 V) and the follower's sink MS (40 um, 0.5 V of overdrive) left saturation.
+Widening MS alone gave at most -50.0 dB, even at eight times its width, so M2 was the larger part.
+M2 is now 200 um and MS 80 um, with the replicas M2R and MSR in the bias generator scaled with them, which gives -54.0 dB at ff_hot and 2 deg more phase margin.
+The follower now carries 0.53 mA at typical instead of 0.50 mA, because the wider MSR no longer has the narrow-device excess that the old size relied on.
+
+Drawing the core
+----------------
+
+The kit's high-voltage guard-ring generators failed TGO.f, because the thick-oxide ring drawn around a thin tap is under 0.86 um wide. Taps need no thick oxide, so the rings use the low-voltage tap generators.
+M1's dummies, first drawn as separate one-finger devices that overlapped its end strips, broke ContBar and Gat.d. M1 is one 18-finger device whose two end fingers are tied off.
+The deep n-well generator leaves 0.365 um of n-well over nBuLay, and the deck asks for 0.62 um around an isolated p-well (nmosi.d), so the ring is widened to 0.8 um.
+The rppd generator adds via1 and metal2 on its contacts by default, which failed the metal2 minimum area. The bars are drawn without vias, and vias are placed where the wiring needs them.
+A source comb of MSW stopped 0.25 um short of the vssa rail, which left three source strips floating until LVS reported the open net.
+
+Extraction of the core
+----------------------
+
+EXTBlock added over the resistors in the top cell was ignored when Magic read the GDS back, because Magic builds a device only from layers of one cell, and all four rppd bars vanished from the netlist. EXTBlock now goes into each resistor's own cell.
+Magic puts each rppd body on a node that only capacitors reach, which made the operating point of the channel singular and showed as a 392 mV fo offset. The extraction drops those capacitors, since the kit's rppd model already holds the body capacitance.
+Magic's ext2spice does not follow ``extract path``, so from the project's root it wrote no netlist and no error, and the previous extraction stayed in place after a layout change. The script now gives ext2spice the folder with ``-p``, removes the old netlist first, and the build fails when the netlist is missing or older than the GDS.
+A drawn analog configuration that listed the bias, injector and output switch as cells reported the core's row on the schematic, because its bench then used cells with no layout. Those blocks are loads of the bench ``loop_core`` instead.

@@ -64,10 +64,14 @@ The rows that no run measures yet (the real-number model, the controller's bench
 | `make typ` | The whole macro with the controller in d_cosim at typical, printing burst_tz_kohm |
 | `make testmode` | The tester sequence on transistors at typical |
 | `make corners` | Every bench at the five corners |
-| `make mismatch` | The THD bench over 20 mismatch samples at ss_cold |
+| `make mismatch` | Each binding row's bench at its worst corner over 20 fixed-seed mismatch samples, into build/signoff/mismatch |
+| `make crossings` | Each block's shortest bench and `thd` at the crossings of the ranges that no corner holds, into build/signoff/crossings |
 | `make width` | The input device width sweep, writes doc/plots/width.png (needs matplotlib) |
 | `make curves` | The transimpedance and loop-gain curves of the datasheet at the five corners (needs matplotlib) |
-| `make extract` | Stops with a message: the core is not drawn yet |
+| `make layout` | Draws the core with Magic into build/layout and extracts it |
+| `make extract` | Draws the core, runs `signoff run signoff/ruftia_core.toml` (DRC, LVS, extraction and the core's own loop row), the kit's KLayout LVS deck, and `ac`, `loop` and `noise` of the channel on the extracted core |
+| `make lvs-core` | The kit's KLayout LVS deck on the drawn core |
+| `make layout-plot` | Renders doc/plots/core_layout.png |
 | `make linearity-long` | Stops with a message: the real-number model does not exist yet |
 
 CI runs `.ci/run`, which checks the tools and calls `make check`.
