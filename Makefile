@@ -34,7 +34,7 @@ corners: all
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 --out build/signoff/corners
 
 # each binding row at its worst corner, 20 fixed-seed samples
-MISMATCH := ac:ff_cold ac:ff_hot loop:ss_hot noise:ss_hot thd:ff_hot thd:ss_cold inject:ss_cold startup:tt
+MISMATCH := ac:ff_cold ac:ff_hot loop:ss_hot noise:ss_hot thd:ff_hot thd:ss_cold inject:ss_cold startup:tt startup:ss_cold testmode:ff_cold typ:tt
 
 mismatch: all
 	@for run in $(MISMATCH); do \

@@ -37,7 +37,7 @@ First review
      - With fo and fb joined inside the core, the extracted loop cannot be broken.
      - Serious
      - ``ruftia_core`` has separate fo and fb pins, joined in ``ruftia_channel``. ``loop`` breaks the loop between them by double injection.
-     - ``loop`` on the schematic. The run on the extracted core waits for the layout (listed in ``signoff/pending``).
+     - ``loop`` on the extracted core at every corner (row ``phase_margin``, 62.2 deg at ss_hot in ``signoff run signoff/ruftia.toml``), and ``loop_core`` on the drawn core alone (row ``core_phase_margin`` in ``signoff run signoff/ruftia_core.toml``).
    * - R5
      - An RC of 1 us or more on the bias lines does not settle within the 5 us start-up limit.
      - Serious
@@ -62,7 +62,7 @@ First review
      - The level shifter's worst case (ss, 0 C, vddd 1.08 V with vdda 3.6 V) is in no corner.
      - Serious
      - Input NMOS about three times as strong as the cross-coupled PMOS at that crossing.
-     - ``signoff sim signoff/ruftia.toml level --corner ss_cold --at vdd=3.6`` was run once outside CI and switches with delays of 1.7 ns (rising) and 4.8 ns (falling). The crossing runs of every block belong to the corner work and are listed in ``signoff/pending``.
+     - ``make crossings`` runs ``level`` with the other block benches at ss_cold with vdda 3.6 V (vddd 1.08 V) once outside CI: the shifter switches in 1.7 ns rising and 4.8 ns falling. Every crossing run is in the table "Crossings of the ranges" below.
    * - M1
      - Switches and shifters see up to 3.6 V across their gates, above the 3.3 V rating of short NMOS.
      - Minor
@@ -141,3 +141,191 @@ The first cut on transistors was reviewed against the specification with the sam
      - Serious
      - A start-up path pulls the vb_p filter down until a copy of the replica on the filtered line outruns one reference unit, then turns off. The datasheet no longer asks for the reference before vdda.
      - ``startup`` with the reference steady, rising with vdda and rising 1 us late, ``settle_us`` the latest of every event. Rows ``bias_settling``, ``bias_startup_off`` and ``bias_single_state`` from ``bias``.
+
+Crossings of the ranges
+-----------------------
+
+The five corners join each process with one supply end and one temperature end.
+``make crossings`` runs the block benches (``level``, ``outsw``, ``inject_block``, ``bias``) and the core's shortest benches (``ac``, ``loop``, ``thd``) once, outside CI, with the core extracted, at the crossings that the specification's ranges allow and no corner holds:
+ss at 0 C with vdda 3.6 V and vddd 1.08 V (``--corner ss_cold --at vdd=3.6``, the shifters' and switches' worst case), ff at 85 C with vdda 3.0 V (``--corner ff_hot --at vdd=3.0``) and ss at 85 C with wcs passives (``--corner ss_cold --at temp=85``).
+Each process against the opposite passives is already a corner (ss_hot with bcs, ff_hot with wcs).
+Every row of those benches is met at every crossing, so none needed a mend or a row of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (limit)
+     - ss, 0 C, vdda 3.6 V, vddd 1.08 V
+     - ff, 85 C, vdda 3.0 V
+     - ss, 85 C, wcs passives
+   * - Transimpedance at 1 MHz (80 to 125 kOhm)
+     - 107.8 kOhm
+     - 109.2 kOhm
+     - 108.9 kOhm
+   * - Bandwidth (at least 15 MHz)
+     - 21.7 MHz
+     - 21.7 MHz
+     - 22.1 MHz
+   * - Peaking (under 1 dB)
+     - 0 dB
+     - 0 dB
+     - 0 dB
+   * - Phase margin, worse of normal and bus mode (at least 55 deg)
+     - 68.6 deg
+     - 67.4 deg
+     - 67.0 deg
+   * - THD at out, 1 Vpp at 3 MHz (-40 dB, stretch -50 dB)
+     - -67.2 dB
+     - -55.0 dB
+     - -58.3 dB
+   * - THD at fo
+     - -66.7 dB
+     - -54.4 dB
+     - -65.2 dB
+   * - THD over 20 mismatch samples, worst (-40 dB)
+     - -66.9 dB
+     - -54.3 dB
+     - -58.2 dB
+   * - fo against in (within 10 mV)
+     - 0.000002 mV
+     - 0.0006 mV
+     - 0.00002 mV
+   * - Bias settling, latest of three ramps (at most 2 us)
+     - 1.67 us
+     - 1.66 us
+     - 1.81 us
+   * - Bias start-up path at the operating point (at most 1 nA)
+     - under 1e-20 nA
+     - under 1e-12 nA
+     - under 1e-14 nA
+   * - Bias lines after any ramp (within 1 mV)
+     - 0.004 mV
+     - 0.005 mV
+     - 0.003 mV
+   * - Noise on vb_p at 5 MHz (at most 1.5 nV/rtHz)
+     - 0.89 nV/rtHz
+     - 1.00 nV/rtHz
+     - 0.99 nV/rtHz
+   * - Level shifter delay into 50 fF, falling (at most 10 ns)
+     - 4.8 ns
+     - 4.5 ns
+     - 6.4 ns
+   * - Level shifter output while vddd is absent (at most 0.1 V)
+     - 2e-11 V
+     - 6e-8 V
+     - 6e-9 V
+   * - Out gate on-resistance over 0.35 to 1.35 V (at most 200 Ohm)
+     - 42 Ohm
+     - 68 Ohm
+     - 83 Ohm
+   * - Injector top plate on a reset (above -0.3 V)
+     - -20 mV
+     - -16 mV
+     - -15 mV
+
+The tightest figure at a crossing is the bias settling at ss, 85 C with wcs passives, 1.81 us against the project's own 2 us, and the start-up row that it serves is 0.79 us against 5 us at ss_cold.
+
+Mismatch
+--------
+
+``make mismatch`` runs every binding row once, outside CI, at its worst corner with 20 fixed-seed mismatch samples, with the core extracted.
+The spread is the range of the 20 samples; the margin is the distance from the corner's nominal figure to the limit; the share is the spread over the margin.
+No row uses a third of its margin, so none gets a mismatch row beyond ``thd_mismatch``, which stays in CI at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 14 20 14 10
+
+   * - Row (limit)
+     - Corner
+     - Nominal
+     - 20 samples
+     - Margin
+     - Share
+   * - transimpedance (80 to 125 kOhm)
+     - ff_cold
+     - 88.45 kOhm
+     - 88.29 to 88.80 kOhm
+     - 8.45 kOhm
+     - 6 %
+   * - transimpedance (80 to 125 kOhm)
+     - ff_hot
+     - 109.36 kOhm
+     - 109.16 to 109.78 kOhm
+     - 15.64 kOhm
+     - 4 %
+   * - bandwidth (at least 15 MHz)
+     - ff_hot
+     - 21.63 MHz
+     - 21.44 to 21.74 MHz
+     - 6.63 MHz
+     - 4 %
+   * - peaking (under 1 dB)
+     - ff_cold
+     - 0 dB
+     - 0 to 0.000001 dB
+     - 1 dB
+     - under 1 %
+   * - phase_margin (at least 55 deg)
+     - ss_hot
+     - 62.20 deg
+     - 61.95 to 62.59 deg
+     - 7.20 deg
+     - 9 %
+   * - noise (at most 0.6 pA/rtHz)
+     - ss_hot
+     - 0.5095 pA/rtHz
+     - 0.5082 to 0.5105 pA/rtHz
+     - 0.0905 pA/rtHz
+     - 3 %
+   * - thd (-40 dB)
+     - ff_hot
+     - -53.96 dB
+     - -54.34 to -53.27 dB
+     - 13.96 dB
+     - 8 %
+   * - thd_low, stretch (-50 dB)
+     - ff_hot
+     - -53.96 dB
+     - -54.34 to -53.27 dB
+     - 3.96 dB
+     - 27 %
+   * - thd_mismatch (-40 dB)
+     - ss_cold
+     - -60.84 dB
+     - -60.99 to -60.63 dB
+     - 20.84 dB
+     - 2 %
+   * - injection (within 10 %)
+     - ss_cold
+     - 0.63 %
+     - 0.62 to 0.66 %
+     - 9.37 %
+     - under 1 %
+   * - power (at most 8 mW)
+     - tt
+     - 6.58 mW
+     - 6.48 to 6.68 mW
+     - 1.42 mW
+     - 14 %
+   * - startup (at most 5 us)
+     - ss_cold
+     - 0.79 us
+     - 0.76 to 0.80 us
+     - 4.21 us
+     - 1 %
+   * - channel (80 to 125 kOhm)
+     - ff_cold
+     - 87.74 kOhm
+     - 87.47 to 87.99 kOhm
+     - 7.74 kOhm
+     - 7 %
+   * - channel_typical (80 to 125 kOhm)
+     - tt
+     - 97.03 kOhm
+     - 96.73 to 97.30 kOhm
+     - 17.03 kOhm
+     - 3 %
+
+The project's own rows in the same ``testmode`` run at ff_cold: powerdown_supply 179.9 uA nominal, 177.2 to 182.4 uA over the samples against 200 uA (26 % of its margin, the largest share of any row, still under a third); wake_injection and second_injection 0.28 to 0.29 %; reset_injection -22 to -21 mV; testmode_offset 0.005 to 0.007 mV.

@@ -24,36 +24,43 @@ The input device is sized for noise against the total input capacitance: `make w
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ruftia.toml`, the run that `make check` makes, on the schematic netlists (no block is drawn yet), at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and with 20 fixed-seed mismatch samples where a row asks for them.
+Every figure below comes from `signoff run signoff/ruftia.toml` and `signoff run signoff/ruftia_core.toml`, the runs that `make check` makes, at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and with 20 fixed-seed mismatch samples where a row asks for them.
+The core (amplifier, follower and feedback network) is drawn, and every bench simulates its extraction by Magic ("extracted" below), while the bias generator, injector, output switch and level shifters are still simulated from their schematics.
 Rows named in the first block are the specification's, the others are the project's own.
 
 | Row | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| Transimpedance at 1 MHz | 80 to 125 kOhm | 98.1 kOhm | 88.2 kOhm at ff_cold | schematic | `signoff run` |
-| -3 dB bandwidth | at least 15 MHz | 28.2 MHz | 22.2 MHz at ff_hot | schematic | `signoff run` |
-| Peaking | under 1 dB | 0 dB | 0 dB | schematic | `signoff run` |
-| Loop phase margin | at least 55 deg | 63.6 deg | 60.1 deg at ss_hot | schematic | `signoff run` |
-| Input current noise at 5 MHz | at most 0.6 pA/rtHz | 0.44 pA/rtHz | 0.51 pA/rtHz at ss_hot | schematic | `signoff run` |
-| THD, 1 Vpp at 3 MHz | -40 dB or better | -57.9 dB | -47.3 dB at ss_hot | schematic | `signoff run` |
-| THD over 20 mismatch samples | -40 dB or better | | -48.8 dB at ss_cold | schematic | `signoff run` |
-| Injected area against Cinj Vstep Tz | within 10 % | 0.48 % | 0.67 % at ss_cold | schematic | `signoff run` |
-| Power, tt at 3.3 V | at most 8 mW | 6.47 mW | | schematic | `signoff run` |
-| Echo burst, `make typ` | 80 to 125 kOhm | 96.6 kOhm | | schematic | `make typ` and `signoff run` |
-| Echo burst after the tester sequence | 80 to 125 kOhm | 96.6 kOhm | 87.5 kOhm at ff_cold | schematic | `signoff run` |
-| Start-up, supply ramp and power-down release | at most 5 us | 0.64 us | 0.99 us at ss_cold | schematic | `signoff run` |
-| THD, stretch | -50 dB or better | -57.9 dB | -47.3 dB at ss_hot, missed | schematic | `signoff run` |
-| Supply current in power-down, bias on | at most 200 uA | 173 uA | 176 uA at ff_cold | schematic | `signoff run` |
-| Area after a word that wakes and injects | within 10 % | 0.43 % | 0.57 % at ss_cold | schematic | `signoff run` |
-| Area of a second injection word | within 10 % | 0.43 % | 0.57 % at ss_cold | schematic | `signoff run` |
-| Injector top plate on a reset | above -0.3 V | -18 mV | -22 mV at ff_cold | schematic | `signoff run` |
-| fo against in | within 10 mV | 0 mV | 0 mV | schematic | `signoff run` |
+| Transimpedance at 1 MHz | 80 to 125 kOhm | 98.4 kOhm | 88.5 kOhm at ff_cold, 109.4 kOhm at ff_hot | extracted | `signoff run` |
+| -3 dB bandwidth | at least 15 MHz | 27.2 MHz | 21.6 MHz at ff_hot | extracted | `signoff run` |
+| Peaking | under 1 dB | 0 dB | 0.00001 dB at ss_hot | extracted | `signoff run` |
+| Loop phase margin | at least 55 deg | 66.5 deg | 62.2 deg at ss_hot | extracted | `signoff run` |
+| Input current noise at 5 MHz | at most 0.6 pA/rtHz | 0.44 pA/rtHz | 0.51 pA/rtHz at ss_hot | extracted | `signoff run` |
+| THD, 1 Vpp at 3 MHz | -40 dB or better | -63.5 dB | -54.0 dB at ff_hot | extracted | `signoff run` |
+| THD over 20 mismatch samples | -40 dB or better | | -60.6 dB at ss_cold | extracted | `signoff run` |
+| Injected area against Cinj Vstep Tz | within 10 % | 0.48 % | 0.63 % at ss_cold | extracted | `signoff run` |
+| Power, tt at 3.3 V | at most 8 mW | 6.58 mW | | extracted | `signoff run` |
+| Echo burst, `make typ` | 80 to 125 kOhm | 97.0 kOhm | | extracted | `make typ` and `signoff run` |
+| Echo burst after the tester sequence | 80 to 125 kOhm | 97.0 kOhm | 87.7 kOhm at ff_cold | extracted | `signoff run` |
+| Start-up, supply ramp, late reference and power-down release | at most 5 us | 0.55 us | 0.79 us at ss_cold | extracted | `signoff run` |
+| THD, stretch | -50 dB or better | -63.5 dB | -54.0 dB at ff_hot | extracted | `signoff run` |
+| Phase margin of the core alone | at least 55 deg | 66.5 deg | 62.1 deg at ss_hot | extracted | `signoff run signoff/ruftia_core.toml` |
+| Supply current in power-down, bias on | at most 200 uA | 176 uA | 180 uA at ff_cold | extracted | `signoff run` |
+| Area after a word that wakes and injects | within 10 % | 0.39 % | 0.51 % at ss_cold | extracted | `signoff run` |
+| Area of a second injection word | within 10 % | 0.39 % | 0.51 % at ss_cold | extracted | `signoff run` |
+| fo against in during the tester sequence | within 10 mV | 0.04 mV | 0.20 mV at ss_cold | extracted | `signoff run` |
+| Injector top plate on a reset | above -0.3 V | -18 mV | -22 mV at ff_cold | extracted | `signoff run` |
+| fo against in | within 10 mV | 0 mV | 0.0006 mV at ff_hot | extracted | `signoff run` |
 | Noise of one Rf segment against 4kT/R | 0.9 to 1.1 | 1.00 | 1.00 | schematic | `signoff run` |
-| Bias settling after the ramp | at most 2 us | 1.11 us | 1.51 us at ss_cold | schematic | `signoff run` |
+| Bias settling, reference steady, with vdda or 1 us late | at most 2 us | 1.34 us | 1.69 us at ss_cold | schematic | `signoff run` |
+| Bias start-up path at the operating point | at most 1 nA | under 1e-12 nA | under 1e-12 nA | schematic | `signoff run` |
+| Bias lines after any ramp against the operating point | at most 1 mV | 0.005 mV | 0.005 mV | schematic | `signoff run` |
 | Noise on vb_p at 5 MHz | at most 1.5 nV/rtHz | 1.06 nV/rtHz | 1.33 nV/rtHz at ss_hot | schematic | `signoff run` |
 | Level shifter delay into 50 fF | at most 10 ns | 4.0 ns | 6.1 ns at ss_hot | schematic | `signoff run` |
-| Out gate on-resistance | at most 200 Ohm | 85 Ohm | 159 Ohm at ss_hot | schematic | `signoff run` |
+| Out gate on-resistance | at most 200 Ohm | 50 Ohm | 83 Ohm at ss_hot | schematic | `signoff run` |
 
-The rows that no run measures yet (the real-number model, the controller's bench, reset test and routed timing) and every part not built yet (the drawn core and its extracted rows, the planted faults, the crossing runs) are listed in `signoff/pending`, which `make check` prints.
+The drawn core has zero DRC errors in the kit's KLayout deck and its extraction passes the pex check of `signoff run signoff/ruftia_core.toml`.
+signoff's LVS cannot read the schematic's isolbox (the follower's isolated p-well), so that item stands open in `signoff/pending` with a reason that starts with 'tool:', and `make lvs-core` runs the kit's KLayout LVS deck on the core instead, which reports a match.
+The rows that no run measures yet (the real-number model, the controller's bench, reset test and routed timing) and every part not built yet are listed in `signoff/pending`, which `make check` prints.
 
 ## Commands
 
@@ -78,7 +85,7 @@ CI runs `.ci/run`, which checks the tools and calls `make check`.
 
 ## Tools
 
-The project needs the tools of the machine it is built on: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Icarus Verilog with ngspice's `ivlng` co-simulation library, Python 3 and the `signoff` command.
+The project needs the tools of the machine it is built on: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog with ngspice's `ivlng` co-simulation library, Python 3 and the `signoff` command.
 `signoff` is the project's sign-off tool and is not part of this repository.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 `make width` and `make curves` also need matplotlib from PyPI.
@@ -91,7 +98,8 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | spice | The levels above them: ruftia_core, ruftia_channel and the macro ruftia |
 | rtl | The controller, ruftia_ctrl |
 | benches | ngspice benches, the controller's co-simulation and the testers |
-| signoff | The sign-off configuration, the locked limits and the pending list |
-| scripts | The width sweep and the datasheet's curves |
-| tests | Unit tests of the scripts, with their cases in tests/cases |
+| layout | The core's Magic script, its extraction, the GDS finishing step and the kit-deck LVS run |
+| signoff | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
+| scripts | The width sweep, the datasheet's curves and the layout picture |
+| tests | Unit tests of the scripts, with their cases in tests/cases, and the planted faults in tests/faults |
 | doc | Datasheet, design review, design failures and plots |
