@@ -3,13 +3,13 @@ RUFTIA datasheet
 
 RUFTIA is a receive transimpedance amplifier for one CMUT element, with a production test mode and a tester-word controller, on IHP SG13G2.
 The amplifier is a cascode common-source stage with a PMOS cascode load, a source follower in an isolated p-well and a feedback network of 100 kOhm (rppd) in parallel with 72 fF (cap_cmim).
-A 340 fF capacitor on the high-impedance node sets the loop's crossover near 85 MHz.
+A 340 fF capacitor on the high-impedance node sets the loop's crossover near 75 MHz at typical (62 to 78 MHz over the corners, extracted core, ``make curves``).
 The input device (240 um by 0.45 um at 1.2 mA) sits at the minimum of the input-referred current noise at 5 MHz against its width, where its own noise term stays well below that of the feedback resistor.
 
 .. image:: plots/width.png
 
 The specification's rows and the project's own rows, with their figures over corners, are in the results table of the README.
-Every figure in this datasheet comes from the schematic netlists, as no block is drawn yet.
+The core (amplifier, follower and feedback network) is drawn, and every figure of the channel in this datasheet comes from benches that simulate its extraction; the bias generator, injector, output switch and level shifters are simulated from their schematics.
 
 Pins
 ----
@@ -23,15 +23,15 @@ Pins
      - Function
    * - in
      - in
-     - 0.79 to 1.00 V
+     - 0.71 to 0.90 V
      - CMUT element behind its pad and ESD load
    * - out
      - out
-     - 0.29 to 1.50 V
+     - 0.21 to 1.40 V
      - Output into 2 pF in parallel with 10 kOhm
    * - tbus
      - inout
-     - 0.29 to 1.50 V
+     - 0.21 to 1.40 V
      - Analog test bus, shared by eight channels, through 2 kOhm and a transmission gate
    * - iref
      - in
@@ -54,8 +54,9 @@ Pins
      - 0 V
      - Ground and substrate
 
-The output's DC level equals the input's, which is the gate-source voltage of the input device at 1.2 mA (0.81 V at typical in ``testmode``), and a 1 Vpp signal swings 0.5 V either side of it.
-The reference current may rise together with vdda or after it. A start-up path in the bias generator pulls the vb_p filter to its level, and the bias lines settle within 1.75 us of the later of the two (``bias`` at ss_cold).
+The output's DC level equals the input's, which is the gate-source voltage of the input device at 1.2 mA (0.81 V at typical, 0.72 V at ff_hot and 0.89 V at ss_cold), and a 1 Vpp signal swings 0.5 V either side of it.
+The levels of in, out and tbus above are the midpoint and the extremes of a 1 Vpp output in ``thd`` at the five corners and at the crossings of ``make crossings``.
+The reference current may rise together with vdda or after it. A start-up path in the bias generator pulls the vb_p filter to its level, and the bias lines settle within 1.7 us of the later of the two at ss_cold and within 1.81 us at ss, 85 C with wcs passives (``bias``, at the corners and in ``make crossings``).
 
 Operation
 ---------
