@@ -31,7 +31,7 @@ First review
    * - R3
      - Non-dominant poles near 300 MHz leave 52 deg at ss_hot, less with the bus switch closed.
      - Serious
-     - Crossover set near 75 MHz (62 to 78 MHz over the corners, extracted core) by a 340 fF compensation capacitor on v2, follower at 0.5 mA driving out through a gate under 160 Ohm, 2 kOhm in series with the bus gate.
+     - Crossover set near 75 MHz (62 to 78 MHz over the corners, extracted core) by a 340 fF compensation capacitor on v2, follower at 0.5 mA driving out through a gate under 85 Ohm, 2 kOhm in series with the bus gate.
      - Row ``phase_margin`` from ``loop``, the worse of normal mode and bus mode, and row ``peaking``.
    * - R4
      - With fo and fb joined inside the core, the extracted loop cannot be broken.
