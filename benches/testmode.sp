@@ -27,8 +27,8 @@ cblock cmut_dc 0 100n
 cpad in 0 1.5p
 
 * the cmut carries no dc, so its dc block tracks a buffered copy of in through 0.1 ohm
-* (10 ns into 100 nF) and is released at 2.3 us, a microsecond after in has settled and
-* ahead of the power-down at 2.47 us
+* (10 ns into 100 nF) and is released at 2.3 us, after in has settled (startup: within
+* 0.8 us of the end of the 1 us supply ramp) and ahead of the power-down at 2.47 us
 eprecharge precharge 0 in 0 1
 sprecharge precharge cmut_dc hold 0 precharge_switch
 vhold hold 0 pwl(0 1 2.3u 1 2.31u 0)

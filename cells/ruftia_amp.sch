@@ -51,4 +51,4 @@ T {holds v2 low in power-down so the follower turns off} 360 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CC model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l25 lab=v2}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l26 lab=vssa}
-T {compensation, sets the crossover near 90 mhz} 360 -10 0 0 0.2 0.2 {}
+T {compensation, sets the crossover near 75 mhz at tt with the core extracted} 360 -10 0 0 0.2 0.2 {}

@@ -47,7 +47,7 @@ Output swing at ff_hot
 With M1 at 420 um, ``in`` sat near 0.65 V at ff_hot and the bottom of a 1 Vpp output reached 0.15 V, where the follower's sink leaves saturation.
 THD was -43 dB there.
 The sweep of ``make width`` with the real bias moved the optimum to 240 um, which raises Vgs1 and gives -50 dB at ff_hot.
-The worst THD is now -47 dB at ss_hot, so the stretch row of -50 dB stays open.
+The worst THD was then -47 dB at ss_hot and the stretch row of -50 dB stayed open until the two entries on distortion below.
 
 Bias settling with a late reference
 -----------------------------------
