@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/ruftia.toml
 BENCHES := ac loop noise thd inject startup typ testmode
 
-.PHONY: all netlists typ corners mismatch crossings testmode width curves check extract linearity-long clean
+.PHONY: all netlists typ corners mismatch crossings testmode width curves characteristics check extract linearity-long clean
 
 all: netlists cosim
 
@@ -69,6 +69,13 @@ clean:
 # rules of the logic and the cosimulation
 -include mk/*.mk
 
+# the datasheet's curves and its table of characteristics, schematic beside extracted
+DATASHEET_BENCHES := ac loop noise thd inject startup psrr overload
+
 curves: all
-	signoff sim $(CONFIG) ac loop --samples 0 --out build/signoff/curves
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --samples 0 --out build/signoff/curves
 	python3 scripts/curves.py build/signoff/curves
+
+characteristics: curves
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --schematic --samples 0 --out build/signoff/schematic
+	python3 scripts/characteristics.py build/signoff/schematic build/signoff/curves doc/characteristics.rst

@@ -78,5 +78,7 @@ echo "cinj_ff = $&cinj_ff"
 echo "vstep_v = $&vstep_v"
 echo "area_vns = $&area_vns"
 echo "area_error_pct = $&area_error_pct"
+set wr_singlescale
+wrdata pulse.data v(tbus)
 .endc
 .end

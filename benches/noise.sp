@@ -46,6 +46,12 @@ let out_5meg_nv = 1e9*onoise_spectrum
 echo "in_5meg_pa = $&in_5meg_pa"
 echo "out_5meg_nv = $&out_5meg_nv"
 
+* spectrum for the datasheet
+noise v(out) iin dec 20 100k 100meg
+setplot previous
+set wr_singlescale
+wrdata noise.data inoise_spectrum onoise_spectrum
+
 noise v(rtest) itest lin 1 5e6 5e6
 let segment = onoise_spectrum^2/$rseg
 set segment = "$&segment"

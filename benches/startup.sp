@@ -44,6 +44,8 @@ alterparam vblock = $&vblock
 reset
 save v(out) i(vdda) i(vddd) v(vdda) v(vddd)
 tran 2n 24u 0 10n uic
+set wr_singlescale
+wrdata startup.data v(out)
 
 * final values, then the last exit from a 10 mV band after each event
 meas tran final1 avg v(out) from=9.5u to=10u

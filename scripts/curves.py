@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import sys
 from pathlib import Path
 
@@ -69,9 +70,78 @@ def plot(runs, out):
     figure.savefig(out / "loop.png")
 
 
+def window(rows, start, stop):
+    """Rows with start <= time <= stop, and the time shifted to start."""
+    kept = [(r[0] - start, r[1]) for r in rows if start <= r[0] <= stop]
+    if not kept:
+        raise ValueError("no samples between %g and %g" % (start, stop))
+    return kept
+
+
+def plot_transients(runs, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in CORNERS:
+        rows = read_columns(runs / "spec/noise" / corner / "noise.data", 3)
+        axes.semilogx([r[0] for r in rows], [r[1] * 1e12 for r in rows], label=corner)
+    axes.axhline(0.6, color="gray", linestyle=":")
+    axes.axvline(5e6, color="gray", linestyle=":")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input current noise (pA/rtHz)")
+    axes.set_title("input-referred noise, .noise, core extracted")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "noise.png")
+
+    # the step rises at 7.5 us, after a 200 ns baseline
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in CORNERS:
+        rows = window(read_columns(runs / "spec/inject" / corner / "pulse.data", 2), 7.3e-6, 7.8e-6)
+        base = [v for t, v in rows if t < 200e-9]
+        level = sum(base) / len(base)
+        axes.plot([(t - 200e-9) * 1e9 for t, v in rows], [(v - level) * 1e3 for t, v in rows], label=corner)
+    axes.set_xlabel("time after the step (ns)")
+    axes.set_ylabel("tbus against its baseline (mV)")
+    axes.set_title("injected pulse on tbus, core extracted")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "injection.png")
+
+    # vdda ramps over the first microsecond, pd is held from 10 us to 14 us
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in CORNERS:
+        rows = read_columns(runs / "spec/startup" / corner / "startup.data", 2)
+        axes.plot([r[0] * 1e6 for r in rows], [r[1] for r in rows], label=corner)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("out (V)")
+    axes.set_title("start-up and power-down release, core extracted")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "startup.png")
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in CORNERS:
+        rows = read_columns(runs / "spec/psrr" / corner / "psrr.data", 2)
+        axes.semilogx([r[0] for r in rows], [-20 * math.log10(r[1]) for r in rows], label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection, vdda to out (dB)")
+    axes.set_title("supply rejection, core extracted")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "psrr.png")
+
+
 def main():
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/curves"
     plot(runs, ROOT / "doc/plots")
+    plot_transients(runs, ROOT / "doc/plots")
 
 
 if __name__ == "__main__":

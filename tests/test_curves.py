@@ -46,5 +46,16 @@ class CrossoverTest(unittest.TestCase):
             curves.crossover(list(reversed(rows)))
 
 
+class WindowTest(unittest.TestCase):
+    def test_known_window(self):
+        rows = [(1.0, 10.0), (2.0, 20.0), (3.0, 30.0), (4.0, 40.0)]
+        self.assertEqual(curves.window(rows, 2.0, 3.0), [(0.0, 20.0), (1.0, 30.0)])
+
+    def test_swapped_bounds_fail(self):
+        rows = [(1.0, 10.0), (2.0, 20.0), (3.0, 30.0)]
+        with self.assertRaises(ValueError):
+            curves.window(rows, 3.0, 1.0)
+
+
 if __name__ == "__main__":
     unittest.main()
