@@ -108,6 +108,10 @@ One clock later the bus gate and injector switch of ``channel`` close as the wor
 With ``inject`` the step of that channel rises 256 clocks after that (5.12 us at 50 MHz), so a channel woken by the same word has settled.
 After reset every channel is powered up with its output enabled, and the bus gates, injectors and steps are off.
 
+At 50 MHz, ``sdi`` and ``sen`` must settle within 12 ns of a rising edge of ``clk`` and may change right after the edge, so a tester can drive them from the falling edge and a chained macro from its ``sdo``.
+The channel controls settle within 10 ns of the rising edge into 50 fF, so the level shifters (up to 10 ns) have passed them on before the next edge, and ``sdo`` settles within 12 ns, as the next macro's ``sdi`` requires.
+The routed controller meets these times at the slow and fast corners of sg13g2_stdcell with a 5 % derate (``make flow``).
+
 Characteristics
 ---------------
 

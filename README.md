@@ -42,6 +42,9 @@ Rows named in the first block are the specification's, the others are the projec
 | Echo burst, `make typ` | 80 to 125 kOhm | 97.0 kOhm | | extracted | `make typ` and `signoff run` |
 | Echo burst after the tester sequence | 80 to 125 kOhm | 97.0 kOhm | 87.7 kOhm at ff_cold | extracted | `signoff run` |
 | Start-up, supply ramp, late reference and power-down release | at most 5 us | 0.55 us | 0.79 us at ss_cold | extracted | `signoff run` |
+| Controller setup slack, slow and fast cells, 5 % derate | at least 0 ns | | 5.75 ns at slow | routed | `make flow` and `signoff sim` |
+| Controller hold slack, slow and fast cells, 5 % derate | at least 0 ns | | 0.13 ns at fast | routed | `make flow` and `signoff sim` |
+| Violations left by the detailed router | none | | 0 | routed | `make flow` and `signoff sim` |
 | THD, stretch | -50 dB or better | -63.5 dB | -54.0 dB at ff_hot | extracted | `signoff run` |
 | Phase margin of the core alone | at least 55 deg | 66.5 deg | 62.1 deg at ss_hot | extracted | `signoff run signoff/ruftia_core.toml` |
 | Supply current in power-down, bias on | at most 200 uA | 176 uA | 180 uA at ff_cold | extracted | `signoff run` |
@@ -60,7 +63,8 @@ Rows named in the first block are the specification's, the others are the projec
 
 The drawn core has zero DRC errors in the kit's KLayout deck and its extraction passes the pex check of `signoff run signoff/ruftia_core.toml`.
 signoff's LVS cannot read the schematic's isolbox (the follower's isolated p-well), so that item stands open in `signoff/pending` with a reason that starts with 'tool:', and `make lvs-core` runs the kit's KLayout LVS deck on the core instead, which reports a match.
-The rows that no run measures yet (the real-number model, the controller's bench, reset test and routed timing) and every part not built yet are listed in `signoff/pending`, which `make check` prints.
+The controller is placed and routed by the stock OpenROAD flow on sg13g2_stdcell ("routed" above) as 360 cells of 7045 um2 without fillers, on a die of 161 by 161 um, and is timed with the SPEF of the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the cells.
+The rows that no run measures yet (the real-number model, the controller's bench and reset test) and every part not built yet are listed in `signoff/pending`, which `make check` prints.
 
 ## Commands
 
@@ -75,6 +79,8 @@ The rows that no run measures yet (the real-number model, the controller's bench
 | `make crossings` | Each block's shortest bench and `thd` at the crossings of the ranges that no corner holds, into build/signoff/crossings |
 | `make width` | The input device width sweep, writes doc/plots/width.png (needs matplotlib) |
 | `make curves` | The transimpedance and loop-gain curves of the datasheet at the five corners (needs matplotlib) |
+| `make lint` | Verilator lint and C++ build of the controller, failing on any warning (also part of `make check`) |
+| `make flow` | The controller through the stock OpenROAD flow into build/flow, printing setup_slack_ns, hold_slack_ns and route_violations (about two minutes on two cores) |
 | `make layout` | Draws the core with Magic into build/layout and extracts it |
 | `make extract` | Draws the core, runs `signoff run signoff/ruftia_core.toml` (DRC, LVS, extraction and the core's own loop row), the kit's KLayout LVS deck, and `ac`, `loop` and `noise` of the channel on the extracted core |
 | `make lvs-core` | The kit's KLayout LVS deck on the drawn core |
@@ -85,7 +91,7 @@ CI runs `.ci/run`, which checks the tools and calls `make check`.
 
 ## Tools
 
-The project needs the tools of the machine it is built on: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog with ngspice's `ivlng` co-simulation library, Python 3 and the `signoff` command.
+The project needs the tools of the machine it is built on: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog with ngspice's `ivlng` co-simulation library, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, Python 3 and the `signoff` command.
 `signoff` is the project's sign-off tool and is not part of this repository.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 `make width` and `make curves` also need matplotlib from PyPI.
@@ -97,6 +103,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | cells | Leaf cells as xschem schematics and symbols |
 | spice | The levels above them: ruftia_core, ruftia_channel and the macro ruftia |
 | rtl | The controller, ruftia_ctrl |
+| flow | The controller's OpenROAD flow: design configuration, constraints, track and routing settings, and the run script |
 | benches | ngspice benches, the controller's co-simulation and the testers |
 | layout | The core's Magic script, its extraction, the GDS finishing step and the kit-deck LVS run |
 | signoff | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
