@@ -8,8 +8,22 @@ The input device (240 um by 0.45 um at 1.2 mA) sits at the minimum of the input-
 
 .. image:: plots/width.png
 
-The specification's rows and the project's own rows, with their figures over corners, are in the results table of the README.
-The core (amplifier, follower and feedback network) is drawn, and every figure of the channel in this datasheet comes from benches that simulate its extraction; the bias generator, injector, output switch and level shifters are simulated from their schematics.
+The core (amplifier, follower and feedback network) is drawn, and every figure of the channel in this datasheet comes from benches that simulate its extraction unless a column says schematic.
+The bias generator, injector, output switch and level shifters are simulated from their schematics.
+The specification's rows and the project's own rows, with their limits, are in the results table of the README.
+
+.. code-block:: text
+
+                         vdda                                           vddd
+                          |                                              |
+   iref 10 uA --> [ruftia_bias] --vb_p vb_pc vb_nc vb_n---+         [ruftia_ctrl] <-- clk rst_n sdi sen
+                                                          |           | pd oe te inj step, eight channels
+                                                          v           v through [ruftia_level] to vdda
+   in --+--> [ruftia_amp] --v2--> [ruftia_follower] --fo--+--> [ruftia_outsw] --> out
+        |                                                 |          `--2 kOhm--> tbus
+        +---------- [ruftia_feedback] Rf || Cf ------ fb -+
+        |
+        +--- [ruftia_inject] switch, Cinj, step driver
 
 Pins
 ----
@@ -58,6 +72,34 @@ The output's DC level equals the input's, which is the gate-source voltage of th
 The levels of in, out and tbus above are the midpoint and the extremes of a 1 Vpp output in ``thd`` at the five corners and at the crossings of ``make crossings``.
 The reference current may rise together with vdda or after it. A start-up path in the bias generator pulls the vb_p filter to its level, and the bias lines settle within 1.7 us of the later of the two at ss_cold and within 1.81 us at ss, 85 C with wcs passives (``bias``, at the corners and in ``make crossings``).
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - vdda
+     - 3.0 to 3.6 V
+   * - vddd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 85 C
+   * - Reference current into iref
+     - 10 uA
+   * - Source at in
+     - CMUT element, 100 fF in parallel with 200 kOhm (radiation resistance, no DC path), behind a 1.5 pF pad and ESD load
+   * - Load at out
+     - 2 pF in parallel with 10 kOhm to vssa
+   * - Load at tbus
+     - 5 pF in parallel with 1 MOhm
+   * - clk
+     - up to 50 MHz, running continuously
+
+Every bench returns the element's 200 kOhm through a 100 nF capacitor, because the radiation resistance carries no DC and a DC path would pull current through Rf.
+The five corners combine the process corners with the ends of these ranges (tt at 3.3 V and 27 C, ss at 3.0 V and ff at 3.6 V, each at 0 C and at 85 C, with the passives' corner that stresses each).
+
 Operation
 ---------
 
@@ -102,10 +144,29 @@ The clock must run continuously at up to 50 MHz, because the sequence counts clo
      - spare
      - Shifted through, not used
 
-Each word returns a high step at once.
-32 clocks later the power-down bits take effect and every bus gate and injector switch opens.
-One clock later the bus gate and injector switch of ``channel`` close as the word asks.
-With ``inject`` the step of that channel rises 256 clocks after that (5.12 us at 50 MHz), so a channel woken by the same word has settled.
+Every word is applied in the same order, counted in clocks from the edge that applies it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - At 50 MHz
+     - Action
+   * - 0
+     - 0
+     - A high step returns low
+   * - 32
+     - 640 ns
+     - pd and oe take the power-down bits, every bus gate and injector switch opens
+   * - 33
+     - 660 ns
+     - The bus gate and injector switch of ``channel`` close as the word asks
+   * - 289
+     - 5.78 us
+     - With ``inject``, the step of ``channel`` rises
+
+The 256 clocks between the switch and the step are longer than the start-up time, so a channel woken by the same word has settled before its charge arrives.
+Each channel has its own step line, so an idle injector never sees an edge.
 After reset every channel is powered up with its output enabled, and the bus gates, injectors and steps are off.
 
 At 50 MHz, ``sdi`` and ``sen`` must settle within 12 ns of a rising edge of ``clk`` and may change right after the edge, so a tester can drive them from the falling edge and a chained macro from its ``sdo``.
