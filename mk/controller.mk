@@ -1,0 +1,4 @@
+.PHONY: controller
+
+controller:
+	benches/controller.sh

@@ -60,11 +60,13 @@ Rows named in the first block are the specification's, the others are the projec
 | Noise on vb_p at 5 MHz | at most 1.5 nV/rtHz | 1.06 nV/rtHz | 1.33 nV/rtHz at ss_hot | schematic | `signoff run` |
 | Level shifter delay into 50 fF | at most 10 ns | 4.0 ns | 6.1 ns at ss_hot | schematic | `signoff run` |
 | Out gate on-resistance | at most 200 Ohm | 50 Ohm | 83 Ohm at ss_hot | schematic | `signoff run` |
+| Failed checks of the controller bench around eight channel models | none | 0 | | RTL and model in Icarus | `signoff sim`, `make controller` |
+| Unknown controller outputs around reset | none | 0 | | RTL in Icarus | `signoff sim`, `make controller` |
 
 The drawn core has zero DRC errors in the kit's KLayout deck and its extraction passes the pex check of `signoff run signoff/ruftia_core.toml`.
 signoff's LVS cannot read the schematic's isolbox (the follower's isolated p-well), so that item stands open in `signoff/pending` with a reason that starts with 'tool:', and `make lvs-core` runs the kit's KLayout LVS deck on the core instead, which reports a match.
 The controller is placed and routed by the stock OpenROAD flow on sg13g2_stdcell ("routed" above) as 360 cells of 7045 um2 without fillers, on a die of 161 by 161 um, and is timed with the SPEF of the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the cells.
-The rows that no run measures yet (the real-number model, the controller's bench and reset test) and every part not built yet are listed in `signoff/pending`, which `make check` prints.
+The rows that no run measures yet (the real-number model's bandwidth) and every part not built yet are listed in `signoff/pending`, which `make check` prints.
 
 ## Commands
 
@@ -74,6 +76,7 @@ The rows that no run measures yet (the real-number model, the controller's bench
 | `make check` | The test command: builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make typ` | The whole macro with the controller in d_cosim at typical, printing burst_tz_kohm |
 | `make testmode` | The tester sequence on transistors at typical |
+| `make controller` | The controller's self-checking bench around eight channel models and its reset test in Icarus, into build/controller |
 | `make corners` | Every bench at the five corners |
 | `make mismatch` | Each binding row's bench at its worst corner over 20 fixed-seed mismatch samples, into build/signoff/mismatch |
 | `make crossings` | Each block's shortest bench and `thd` at the crossings of the ranges that no corner holds, into build/signoff/crossings |
