@@ -173,15 +173,62 @@ At 50 MHz, ``sdi`` and ``sen`` must settle within 12 ns of a rising edge of ``cl
 The channel controls settle within 10 ns of the rising edge into 50 fF, so the level shifters (up to 10 ns) have passed them on before the next edge, and ``sdo`` settles within 12 ns, as the next macro's ``sdi`` requires.
 The routed controller meets these times at the slow and fast corners of sg13g2_stdcell with a 5 % derate (``make flow``).
 
-Characteristics
----------------
+Electrical characteristics
+--------------------------
+
+The table is written by ``make characteristics``, which runs the benches ``ac``, ``loop``, ``noise``, ``thd``, ``inject``, ``startup``, ``psrr`` and ``overload`` at the five corners twice, once with every block from its schematic (``signoff sim --schematic``) and once with the core extracted, and which also draws the curves below.
+The worst corner is the lowest or highest value over the five corners, whichever is worse, and both ends for the transimpedance.
+
+.. include:: characteristics.rst
+
+Transimpedance and loop gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: plots/transimpedance.png
 
 .. image:: plots/loop.png
 
-The curves come from ``make curves`` (the ``ac`` and ``loop`` benches at the five corners).
 The loop is broken between fo and fb by double injection, with the feedback network left as the follower's load.
+
+Noise
+~~~~~
+
+.. image:: plots/noise.png
+
+The input-referred current noise stays between 0.40 and 0.55 pA/rtHz up to a few MHz, close to the feedback resistor's own 0.41 to 0.47 pA/rtHz over the corners, and rises above 10 MHz, where the input device's voltage noise across the total input capacitance takes over.
+ngspice gives no noise in a transient, so every noise figure here is from .noise.
+
+Injected pulse
+~~~~~~~~~~~~~~
+
+.. image:: plots/injection.png
+
+The pulse on tbus after a rising step, against the baseline of the 200 ns before it, with the 5 pF and 1 MOhm of the tester on the bus.
+Its area is Cinj times the step times the transimpedance from in to tbus within 0.7 % at every corner.
+
+Start-up
+~~~~~~~~
+
+.. image:: plots/startup.png
+
+vdda ramps from 0 over 1 us with the reference current present, pd is held high from 10 us to 14 us, and out settles within 10 mV in under 0.8 us after either event.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+.. image:: plots/psrr.png
+
+The rejection is the ratio of a small signal on vdda to the signal it causes at out, with the reference current from a quiet source and the input open at AC.
+It falls from 42 to 47 dB at 100 kHz to 22 to 25 dB at 15 MHz over the corners, so ripple on a shared vdda inside the receive band must be filtered ahead of the macro.
+No limit applies to this characteristic.
+
+Overload recovery
+~~~~~~~~~~~~~~~~~
+
+A burst of three periods at 3 MHz with 50 uA peak (ten times the 5 uA that gives 1 Vpp at out) drives out from 0 V to between 2.09 V (ss_cold) and 2.84 V (ff_hot), and in from -0.05 V to 2.07 V.
+Out returns within 10 mV of its level at rest 48 to 137 ns after the burst ends (``overload``, at the five corners).
+In a probe the pad's ESD diodes clamp in earlier than this bench, which has none.
+No limit applies to this characteristic.
 
 Layout
 ------
