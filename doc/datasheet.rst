@@ -173,6 +173,37 @@ At 50 MHz, ``sdi`` and ``sen`` must settle within 12 ns of a rising edge of ``cl
 The channel controls settle within 10 ns of the rising edge into 50 fF, so the level shifters (up to 10 ns) have passed them on before the next edge, and ``sdo`` settles within 12 ns, as the next macro's ``sdi`` requires.
 The routed controller meets these times at the slow and fast corners of sg13g2_stdcell with a 5 % derate (``make flow``).
 
+The controller is synthesised by Yosys onto sg13g2_stdcell and placed and routed by the stock OpenROAD flow as 360 cells of 7045 um2 without fillers, on a die of 161 um square.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - Worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cells, 5 % derate
+     - 5.75 ns at slow
+     - ``flow``
+   * - Worst hold slack, same corners and derate
+     - 0.13 ns at fast
+     - ``flow``
+   * - Violations left by the detailed router
+     - 0
+     - ``flow``
+   * - Failed checks of the bench around eight channel models
+     - 0
+     - ``controller``
+   * - Unknown outputs after reset, after its release and with reset asserted in a sequence
+     - 0
+     - ``controller``
+   * - Verilator warnings
+     - 0, none waived
+     - ``make lint``
+
+The bench shifts 31 fixed words and 12 seeded random ones into the controller, with three resets in the middle of a sequence.
+It checks every field of the word, the order above clock by clock, that no two channels ever drive tbus, that an injection shows on tbus from the selected channel only, and that a powered-down channel stays silent.
+Note that a word may select a powered-down channel for injection. Its injector switch then closes and its step rises, but the channel is off and its bus gate stays open, so nothing reaches tbus.
+
 Electrical characteristics
 --------------------------
 

@@ -112,3 +112,11 @@ EXTBlock added over the resistors in the top cell was ignored when Magic read th
 Magic puts each rppd body on a node that only capacitors reach, which made the operating point of the channel singular and showed as a 392 mV fo offset. The extraction drops those capacitors, since the kit's rppd model already holds the body capacitance.
 Magic's ext2spice does not follow ``extract path``, so from the project's root it wrote no netlist and no error, and the previous extraction stayed in place after a layout change. The script now gives ext2spice the folder with ``-p``, removes the old netlist first, and the build fails when the netlist is missing or older than the GDS.
 A drawn analog configuration that listed the bias, injector and output switch as cells reported the core's row on the schematic, because its bench then used cells with no layout. Those blocks are loads of the bench ``loop_core`` instead.
+
+Routed slack read as zero
+-------------------------
+
+The first timing script of the routed controller printed a setup and a hold slack of 0.000 ns at both corners.
+OpenSTA's worst slack of a scene is in seconds, and the script formatted it as nanoseconds.
+The script now converts it, and it fails on a missing corner, a value that is not finite and the value OpenSTA gives where no path exists.
+
