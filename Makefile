@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/ruftia.toml
 BENCHES := ac loop noise thd inject startup typ testmode
 
-.PHONY: all netlists typ corners mismatch crossings testmode width curves characteristics check extract linearity-long clean
+.PHONY: all netlists typ corners mismatch crossings testmode width curves characteristics check extract clean
 
 all: netlists cosim
 
@@ -59,9 +59,6 @@ check: all
 	python3 -m unittest discover -s tests -v
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
-
-linearity-long:
-	@echo "make linearity-long: the real-number model does not exist yet" >&2; exit 1
 
 clean:
 	rm -rf build

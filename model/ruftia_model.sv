@@ -3,6 +3,7 @@
 module ruftia_model #(
     parameter real RF = 100.0e3,         // ohm, feedback resistor
     parameter real CF = 71.5e-15,        // F, feedback capacitor
+    parameter real CM = 0.0,             // F, from the amplifier's output to in, beside Cf
     parameter real CTOT = 2.3e-12,       // F, everything at in, Cf counted
     parameter real A0 = 2000.0,          // open-loop dc gain of the core
     parameter real FT = 2.5e9,           // Hz, open-loop unity-gain frequency of the core
@@ -31,11 +32,12 @@ module ruftia_model #(
 );
 
     // closed loop: Zt(s) = -Rf k / (1 + b1 s + b2 s^2)
-    //   with A(s) = A0 / (1 + s A0 / wt) and Cin = CTOT - CF at in
+    //   with A(s) = A0 / (1 + s A0 / wt), Cin = CTOT - CF at in
+    //   and CM in the feedback path beside CF
     localparam real PI = 3.141592653589793;
     localparam real WT = 2.0 * PI * FT;
     localparam real K = A0 / (1.0 + A0);
-    localparam real B1 = K * (1.0 / WT + RF * (CF + CTOT / A0));
+    localparam real B1 = K * (1.0 / WT + RF * (CF + CM + CTOT / A0));
     localparam real B2 = K * RF * CTOT / WT;
     localparam real NOISE_SIGMA = NOISE / $sqrt(2.0 * DT);
 

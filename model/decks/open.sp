@@ -1,0 +1,60 @@
+ruftia model parameters: core loop broken between fo and fb
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELL@
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdda iref 10u
+rref vdda iref 10meg
+
+* shifter output levels: powered up, out gate closed, bus and injector idle
+vpd pd_h 0 0
+vpdb pd_hb 0 {vdd}
+voe oe_h 0 {vdd}
+voeb oe_hb 0 0
+vte te_h 0 0
+vteb te_hb 0 {vdd}
+vinj inj_h 0 0
+vinjb inj_hb 0 {vdd}
+vstep step_h 0 0
+
+iin 0 in dc 0 ac 1
+ccmut in 0 100f
+rcmut in cmut_dc 200k
+cblock cmut_dc 0 100n
+cpad in 0 1.5p
+
+xbias iref vb_p vb_pc vb_nc vb_n vdda 0 ruftia_bias
+xcore in fo fb vb_p vb_pc vb_nc vb_n pd_h pd_hb vdda 0 ruftia_core
+xinject in inj_h inj_hb step_h vdda 0 ruftia_inject
+xoutsw fo out tbus oe_h oe_hb te_h te_hb vdda 0 ruftia_outsw
+
+* fb follows fo at dc through a filter with a 1e9 s time constant, so it is held at ac ground;
+* vhold reads the current that the network delivers into fb
+rslow fo slow 1g
+cslow slow 0 1
+efb held 0 slow 0 1
+vhold fb held 0
+
+rload out 0 10k
+cload out 0 2p
+rbus tbus 0 1meg
+cbus tbus 0 5p
+
+.control
+set num_threads=1
+save in fo fb vhold#branch
+op
+let offset_mv = 1000*(v(fo) - v(in))
+echo "fo_offset_mv = $&offset_mv"
+
+* gain in to fo, transfer admittance in to fb, admittance at in
+ac dec 100 10k 3g
+let gain = -v(fo)/v(in)
+let transfer = i(vhold)/v(in)
+let admittance = 1/v(in)
+set wr_singlescale
+wrdata open.data gain transfer admittance
+.endc
+.end
