@@ -1,18 +1,19 @@
 `timescale 1ns / 1ps
 
+// the defaults are the model bench's figures at tt; each corner's are in its ruftia_model.params
 module ruftia_model #(
-    parameter real RF = 100.0e3,         // ohm, feedback resistor
-    parameter real CF = 71.5e-15,        // F, feedback capacitor
-    parameter real CM = 0.0,             // F, from the amplifier's output to in, beside Cf
-    parameter real CTOT = 2.3e-12,       // F, everything at in, Cf counted
-    parameter real A0 = 2000.0,          // open-loop dc gain of the core
-    parameter real FT = 2.5e9,           // Hz, open-loop unity-gain frequency of the core
-    parameter real NOISE = 0.44e-12,     // A/rtHz, input-referred, white
-    parameter real OUT_DC = 0.85,        // V, out at rest
-    parameter real OUT_LOW = 0.21,       // V, follower's lowest out
-    parameter real OUT_HIGH = 1.40,      // V, follower's highest out
-    parameter real OUT_DOWN = 0.0,       // V, out and tbus not driven
-    parameter real CINJ = 5.0e-15,       // F, injector at the corner
+    parameter real RF = 99.08e3,         // ohm, feedback resistor
+    parameter real CF = 69.1e-15,        // F, feedback capacitor
+    parameter real CM = 4.9e-15,         // F, from the amplifier's output to in, beside Cf
+    parameter real CTOT = 2.28e-12,      // F, everything at in with fb grounded, Cf counted
+    parameter real A0 = 1170.0,          // open-loop dc gain of the core
+    parameter real FT = 2.34e9,          // Hz, open-loop gain times frequency at the loop's crossover
+    parameter real NOISE = 0.441e-12,    // A/rtHz, input-referred, white
+    parameter real OUT_DC = 0.813,       // V, out at rest
+    parameter real OUT_LOW = 0.002,      // V, follower's lowest out
+    parameter real OUT_HIGH = 2.46,      // V, follower's highest out
+    parameter real OUT_DOWN = 0.026,     // V, out with the channel powered down or its gate open
+    parameter real CINJ = 5.01e-15,      // F, injector at the corner
     parameter real STEP_V = 3.3,         // V, swing of the injector's driven plate
     parameter real DT = 20.0e-12,        // s, time step
     parameter int  SEED = 1
@@ -32,7 +33,7 @@ module ruftia_model #(
 );
 
     // closed loop: Zt(s) = -Rf k / (1 + b1 s + b2 s^2)
-    //   with A(s) = A0 / (1 + s A0 / wt), Cin = CTOT - CF at in
+    //   with A(s) = A0 / (1 + s A0 / wt), CTOT at in with fb grounded
     //   and CM in the feedback path beside CF
     localparam real PI = 3.141592653589793;
     localparam real WT = 2.0 * PI * FT;

@@ -62,11 +62,13 @@ Rows named in the first block are the specification's, the others are the projec
 | Out gate on-resistance | at most 200 Ohm | 50 Ohm | 83 Ohm at ss_hot | schematic | `signoff run` |
 | Failed checks of the controller bench around eight channel models | none | 0 | | RTL and model in Icarus | `signoff sim`, `make controller` |
 | Unknown controller outputs around reset | none | 0 | | RTL in Icarus | `signoff sim`, `make controller` |
+| Model -3 dB bandwidth against the transistors | within 15 % | +0.23 % | -2.68 % at ss_hot | model | `make linearity-long` |
+| Dynamic range, stretch, estimate from .noise | at least 58 dB | 67.1 dB | 66.1 dB at ff_hot | model | `make linearity-long` |
 
 The drawn core has zero DRC errors in the kit's KLayout deck and its extraction passes the pex check of `signoff run signoff/ruftia_core.toml`.
 signoff's LVS cannot read the schematic's isolbox (the follower's isolated p-well), so that item stands open in `signoff/pending` with a reason that starts with 'tool:', and `make lvs-core` runs the kit's KLayout LVS deck on the core instead, which reports a match.
 The controller is placed and routed by the stock OpenROAD flow on sg13g2_stdcell ("routed" above) as 360 cells of 7045 um2 without fillers, on a die of 161 by 161 um, and is timed with the SPEF of the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the cells.
-The rows that no run measures yet (the real-number model's bandwidth) and every part not built yet are listed in `signoff/pending`, which `make check` prints.
+Every row of the specification now has a run, and what still fails is listed in `signoff/pending`, which `make check` prints.
 
 ## Commands
 
@@ -88,16 +90,17 @@ The rows that no run measures yet (the real-number model's bandwidth) and every 
 | `make extract` | Draws the core, runs `signoff run signoff/ruftia_core.toml` (DRC, LVS, extraction and the core's own loop row), the kit's KLayout LVS deck, and `ac`, `loop` and `noise` of the channel on the extracted core |
 | `make lvs-core` | The kit's KLayout LVS deck on the drawn core |
 | `make layout-plot` | Renders doc/plots/core_layout.png |
-| `make linearity-long` | Stops with a message: the real-number model does not exist yet |
+| `make linearity-long` | The `model` bench at the five corners into build/signoff/model, then THD sweeps of the real-number model at each corner's parameters into doc/linearity.rst and doc/linearity.csv (`SIGNOFF_JOBS=2` limits signoff's cores) |
+| `make linearity-plot` | Draws doc/plots/linearity.png from doc/linearity.csv (needs matplotlib) |
 
 CI runs `.ci/run`, which checks the tools and calls `make check`.
 
 ## Tools
 
-The project needs the tools of the machine it is built on: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog with ngspice's `ivlng` co-simulation library, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, Python 3 and the `signoff` command.
+The project needs the tools of the machine it is built on: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog with ngspice's `ivlng` co-simulation library, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, Python 3 with numpy and the `signoff` command.
 `signoff` is the project's sign-off tool and is not part of this repository.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-`make width` and `make curves` also need matplotlib from PyPI.
+`make width`, `make curves` and `make linearity-plot` also need matplotlib from PyPI.
 
 ## Layout of the repository
 
@@ -107,9 +110,10 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | spice | The levels above them: ruftia_core, ruftia_channel and the macro ruftia |
 | rtl | The controller, ruftia_ctrl |
 | flow | The controller's OpenROAD flow: design configuration, constraints, track and routing settings, and the run script |
+| model | The real-number model of a channel, its Icarus driver, the `model` bench with its decks, and the linearity sweeps |
 | benches | ngspice benches, the controller's co-simulation and the testers |
 | layout | The core's Magic script, its extraction, the GDS finishing step and the kit-deck LVS run |
 | signoff | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | scripts | The width sweep, the datasheet's curves and the layout picture |
 | tests | Unit tests of the scripts, with their cases in tests/cases, and the planted faults in tests/faults |
-| doc | Datasheet, design review, design failures and plots |
+| doc | Datasheet, design review, design failures, the model's reference and its linearity record, and plots |
