@@ -11,6 +11,7 @@ module ctrl_bench;
     // channel model, passed to every instance
     localparam real RF = 100.0e3;
     localparam real CF = 71.5e-15;
+    localparam real CM = 4.9e-15;
     localparam real CTOT = 2.3e-12;
     localparam real A0 = 2000.0;
     localparam real FT = 2.5e9;
@@ -26,7 +27,7 @@ module ctrl_bench;
     localparam real PI = 3.141592653589793;
     localparam real WT = 2.0 * PI * FT;
     localparam real K = A0 / (1.0 + A0);
-    localparam real B1 = K * (1.0 / WT + RF * (CF + CTOT / A0));
+    localparam real B1 = K * (1.0 / WT + RF * (CF + CM + CTOT / A0));
     localparam real B2 = K * RF * CTOT / WT;
     localparam real AREA = K * RF * CINJ * STEP_V * 1.0e9;
 
@@ -87,7 +88,7 @@ module ctrl_bench;
 
     for (genvar c = 0; c < 8; c++) begin : channel
         ruftia_model #(
-            .RF(RF), .CF(CF), .CTOT(CTOT), .A0(A0), .FT(FT), .OUT_DC(OUT_DC), .OUT_DOWN(OUT_DOWN),
+            .RF(RF), .CF(CF), .CM(CM), .CTOT(CTOT), .A0(A0), .FT(FT), .OUT_DC(OUT_DC), .OUT_DOWN(OUT_DOWN),
             .CINJ(CINJ), .STEP_V(STEP_V), .DT(DT), .SEED(c + 1)
         ) model (
             .in(current[c]), .out(out[c]), .tbus(tbus[c]), .iref(10.0e-6),
