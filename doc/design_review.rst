@@ -52,12 +52,12 @@ First review
      - Two injection words in a row give no second edge, and a reset leaves a charged floating top plate that kicks the substrate.
      - Serious
      - Every word returns the step first, waits 32 clocks, then changes the switches. Each channel has its own step line. The idle top plate is tied to vssa, and the tie breaks before the series switch makes.
-     - Rows ``second_injection`` and ``reset_injection`` from ``testmode``.
+     - Rows ``second_injection`` and ``reset_injection`` from ``testmode``, and row ``controller_bench``, whose bench checks the order of every word clock by clock (step low first, 32 clocks, break before make) and that no two channels drive tbus.
    * - R8
      - One word that wakes a channel and injects into it stepped 660 ns after the wake-up.
      - Serious
      - STEP_DELAY is 256 clocks (5.12 us at 50 MHz).
-     - Row ``wake_injection`` from ``testmode``.
+     - Row ``wake_injection`` from ``testmode``, and row ``controller_bench``, which checks that the step rises 256 clocks after the switches close.
    * - R9
      - The level shifter's worst case (ss, 0 C, vddd 1.08 V with vdda 3.6 V) is in no corner.
      - Serious

@@ -83,7 +83,8 @@ Every row of the specification now has a run, and what still fails is listed in 
 | `make mismatch` | Each binding row's bench at its worst corner over 20 fixed-seed mismatch samples, into build/signoff/mismatch |
 | `make crossings` | Each block's shortest bench and `thd` at the crossings of the ranges that no corner holds, into build/signoff/crossings |
 | `make width` | The input device width sweep, writes doc/plots/width.png (needs matplotlib) |
-| `make curves` | The transimpedance and loop-gain curves of the datasheet at the five corners (needs matplotlib) |
+| `make curves` | The datasheet's curves (transimpedance, loop gain, noise, injected pulse, start-up, supply rejection) from eight benches at the five corners on the extracted core, into doc/plots (needs matplotlib) |
+| `make characteristics` | `make curves`, the same benches on the schematics, and the datasheet's table of characteristics, doc/characteristics.rst, schematic beside extracted |
 | `make lint` | Verilator lint and C++ build of the controller, failing on any warning (also part of `make check`) |
 | `make flow` | The controller through the stock OpenROAD flow into build/flow, printing setup_slack_ns, hold_slack_ns and route_violations (about two minutes on two cores) |
 | `make layout` | Draws the core with Magic into build/layout and extracts it |
@@ -111,9 +112,9 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | rtl | The controller, ruftia_ctrl |
 | flow | The controller's OpenROAD flow: design configuration, constraints, track and routing settings, and the run script |
 | model | The real-number model of a channel, its Icarus driver, the `model` bench with its decks, and the linearity sweeps |
-| benches | ngspice benches, the controller's co-simulation and the testers |
+| benches | ngspice benches, the controller's co-simulation testers, its self-checking bench and reset test |
 | layout | The core's Magic script, its extraction, the GDS finishing step and the kit-deck LVS run |
 | signoff | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
-| scripts | The width sweep, the datasheet's curves and the layout picture |
+| scripts | The width sweep, the datasheet's curves, its table of characteristics, the linearity plot and the layout picture |
 | tests | Unit tests of the scripts, with their cases in tests/cases, and the planted faults in tests/faults |
-| doc | Datasheet, design review, design failures, the model's reference and its linearity record, and plots |
+| doc | Datasheet with its generated table of characteristics, design review, design failures, the model's linearity record, and plots |
