@@ -42,10 +42,14 @@ Rows named in the first block are the specification's, the others are the projec
 | Echo burst, `make typ` | 80 to 125 kOhm | 97.0 kOhm | | extracted | `make typ` and `signoff run` |
 | Echo burst after the tester sequence | 80 to 125 kOhm | 97.0 kOhm | 87.7 kOhm at ff_cold | extracted | `signoff run` |
 | Start-up, supply ramp, late reference and power-down release | at most 5 us | 0.55 us | 0.79 us at ss_cold | extracted | `signoff run` |
-| Controller setup slack, slow and fast cells, 5 % derate | at least 0 ns | | 5.75 ns at slow | routed | `make flow` and `signoff sim` |
-| Controller hold slack, slow and fast cells, 5 % derate | at least 0 ns | | 0.13 ns at fast | routed | `make flow` and `signoff sim` |
-| Violations left by the detailed router | none | | 0 | routed | `make flow` and `signoff sim` |
+| Controller setup slack, slow and fast cells, 5 % derate | at least 0 ns | | 5.75 ns at slow | routed | `signoff run`, `make flow` |
+| Controller hold slack, slow and fast cells, 5 % derate | at least 0 ns | | 0.13 ns at fast | routed | `signoff run`, `make flow` |
+| Violations left by the detailed router | none | 0 | | routed | `signoff run`, `make flow` |
+| Failed checks of the controller bench around eight channel models | none | 0 | | RTL and model in Icarus | `signoff run`, `make controller` |
+| Unknown controller outputs around reset | none | 0 | | RTL in Icarus | `signoff run`, `make controller` |
+| Model -3 dB bandwidth against the transistors | within 15 % | +0.23 % | -2.68 % at ss_hot | model | `signoff run`, `make linearity-long` |
 | THD, stretch | -50 dB or better | -63.5 dB | -54.0 dB at ff_hot | extracted | `signoff run` |
+| Dynamic range, stretch, estimate from .noise | at least 58 dB | 67.1 dB | 66.1 dB at ff_hot | model | `signoff run`, `make linearity-long` |
 | Phase margin of the core alone | at least 55 deg | 66.5 deg | 62.1 deg at ss_hot | extracted | `signoff run signoff/ruftia_core.toml` |
 | Supply current in power-down, bias on | at most 200 uA | 176 uA | 180 uA at ff_cold | extracted | `signoff run` |
 | Area after a word that wakes and injects | within 10 % | 0.39 % | 0.51 % at ss_cold | extracted | `signoff run` |
@@ -60,15 +64,11 @@ Rows named in the first block are the specification's, the others are the projec
 | Noise on vb_p at 5 MHz | at most 1.5 nV/rtHz | 1.06 nV/rtHz | 1.33 nV/rtHz at ss_hot | schematic | `signoff run` |
 | Level shifter delay into 50 fF | at most 10 ns | 4.0 ns | 6.1 ns at ss_hot | schematic | `signoff run` |
 | Out gate on-resistance | at most 200 Ohm | 50 Ohm | 83 Ohm at ss_hot | schematic | `signoff run` |
-| Failed checks of the controller bench around eight channel models | none | 0 | | RTL and model in Icarus | `signoff sim`, `make controller` |
-| Unknown controller outputs around reset | none | 0 | | RTL in Icarus | `signoff sim`, `make controller` |
-| Model -3 dB bandwidth against the transistors | within 15 % | +0.23 % | -2.68 % at ss_hot | model | `make linearity-long` |
-| Dynamic range, stretch, estimate from .noise | at least 58 dB | 67.1 dB | 66.1 dB at ff_hot | model | `make linearity-long` |
 
 The drawn core has zero DRC errors in the kit's KLayout deck and its extraction passes the pex check of `signoff run signoff/ruftia_core.toml`.
 signoff's LVS cannot read the schematic's isolbox (the follower's isolated p-well), so that item stands open in `signoff/pending` with a reason that starts with 'tool:', and `make lvs-core` runs the kit's KLayout LVS deck on the core instead, which reports a match.
 The controller is placed and routed by the stock OpenROAD flow on sg13g2_stdcell ("routed" above) as 360 cells of 7045 um2 without fillers, on a die of 161 by 161 um, and is timed with the SPEF of the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the cells.
-Every row of the specification now has a run, and what still fails is listed in `signoff/pending`, which `make check` prints.
+Every row, cell and planted fault of the specification is built and run. `signoff run signoff/ruftia.toml` ends SIGNOFF PASS, with its three planted faults (a swapped bus resistor, Cf drawn at twice its area, and a bus switch made before the break) each caught by its row. `signoff run signoff/ruftia_core.toml` ends SIGNOFF OPEN, because its LVS item is the one row left in `signoff/pending`, which `make check` prints.
 
 ## Commands
 
