@@ -30,25 +30,65 @@ def crossover(rows):
     raise ValueError("loop gain never falls through 1")
 
 
-def plot(runs, out):
+def window(rows, start, stop):
+    """Rows with start <= time <= stop, and the time shifted to start."""
+    kept = [(r[0] - start, r[1]) for r in rows if start <= r[0] <= stop]
+    if not kept:
+        raise ValueError("no samples between %g and %g" % (start, stop))
+    return kept
+
+
+def corner_figure(path, title, xlabel, ylabel, curves, log_x=True, marks=()):
+    """One line for each corner from curves(corner) -> (x, y), saved as path."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner in CORNERS:
-        rows = read_columns(runs / "spec/ac" / corner / "tz.data", 2)
-        axes.semilogx([r[0] for r in rows], [r[1] / 1e3 for r in rows], label=corner)
-    axes.axhspan(80, 125, color="green", alpha=0.08)
-    axes.axvline(15e6, color="gray", linestyle=":")
-    axes.set_xlim(1e5, 1e9)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Tz| (kOhm)")
-    axes.set_title("transimpedance, in to out, core extracted")
+        x, y = curves(corner)
+        axes.plot(x, y, label=corner)
+    if log_x:
+        axes.set_xscale("log")
+    for mark in marks:
+        mark(axes)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(out / "transimpedance.png")
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def columns(rows, scale_x=1.0, scale_y=1.0, offset_x=0.0, offset_y=0.0):
+    return ([(r[0] + offset_x) * scale_x for r in rows], [(r[1] + offset_y) * scale_y for r in rows])
+
+
+def pulse(path):
+    """tbus from 200 ns before the step at 7.5 us to 300 ns after, against its mean before."""
+    rows = window(read_columns(path, 2), 7.3e-6, 7.8e-6)
+    base = [v for t, v in rows if t < 200e-9]
+    return columns(rows, 1e9, 1e3, -200e-9, -sum(base) / len(base))
+
+
+def rejection(rows):
+    return [r[0] for r in rows], [-20 * math.log10(r[1]) for r in rows]
+
+
+def plot(runs, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    corner_figure(
+        out / "transimpedance.png", "transimpedance, in to out, core extracted",
+        "frequency (Hz)", "|Tz| (kOhm)",
+        lambda corner: columns(read_columns(runs / "spec/ac" / corner / "tz.data", 2), scale_y=1e-3),
+        marks=[lambda axes: axes.axhspan(80, 125, color="green", alpha=0.08),
+               lambda axes: axes.axvline(15e6, color="gray", linestyle=":"),
+               lambda axes: axes.set_xlim(1e5, 1e9)])
 
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     for corner in CORNERS:
@@ -68,80 +108,36 @@ def plot(runs, out):
         axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "loop.png")
+    plt.close(figure)
 
+    corner_figure(
+        out / "noise.png", "input-referred noise, .noise, core extracted",
+        "frequency (Hz)", "input current noise (pA/rtHz)",
+        lambda corner: columns(read_columns(runs / "spec/noise" / corner / "noise.data", 3), scale_y=1e12),
+        marks=[lambda axes: axes.axhline(0.6, color="gray", linestyle=":"),
+               lambda axes: axes.axvline(5e6, color="gray", linestyle=":")])
 
-def window(rows, start, stop):
-    """Rows with start <= time <= stop, and the time shifted to start."""
-    kept = [(r[0] - start, r[1]) for r in rows if start <= r[0] <= stop]
-    if not kept:
-        raise ValueError("no samples between %g and %g" % (start, stop))
-    return kept
-
-
-def plot_transients(runs, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner in CORNERS:
-        rows = read_columns(runs / "spec/noise" / corner / "noise.data", 3)
-        axes.semilogx([r[0] for r in rows], [r[1] * 1e12 for r in rows], label=corner)
-    axes.axhline(0.6, color="gray", linestyle=":")
-    axes.axvline(5e6, color="gray", linestyle=":")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input current noise (pA/rtHz)")
-    axes.set_title("input-referred noise, .noise, core extracted")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "noise.png")
-
-    # the step rises at 7.5 us, after a 200 ns baseline
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner in CORNERS:
-        rows = window(read_columns(runs / "spec/inject" / corner / "pulse.data", 2), 7.3e-6, 7.8e-6)
-        base = [v for t, v in rows if t < 200e-9]
-        level = sum(base) / len(base)
-        axes.plot([(t - 200e-9) * 1e9 for t, v in rows], [(v - level) * 1e3 for t, v in rows], label=corner)
-    axes.set_xlabel("time after the step (ns)")
-    axes.set_ylabel("tbus against its baseline (mV)")
-    axes.set_title("injected pulse on tbus, core extracted")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "injection.png")
+    corner_figure(
+        out / "injection.png", "injected pulse on tbus, core extracted",
+        "time after the step (ns)", "tbus against its baseline (mV)",
+        lambda corner: pulse(runs / "spec/inject" / corner / "pulse.data"), log_x=False)
 
     # vdda ramps over the first microsecond, pd is held from 10 us to 14 us
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner in CORNERS:
-        rows = read_columns(runs / "spec/startup" / corner / "startup.data", 2)
-        axes.plot([r[0] * 1e6 for r in rows], [r[1] for r in rows], label=corner)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("out (V)")
-    axes.set_title("start-up and power-down release, core extracted")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "startup.png")
+    corner_figure(
+        out / "startup.png", "start-up and power-down release, core extracted",
+        "time (us)", "out (V)",
+        lambda corner: columns(read_columns(runs / "spec/startup" / corner / "startup.data", 2), scale_x=1e6),
+        log_x=False)
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner in CORNERS:
-        rows = read_columns(runs / "spec/psrr" / corner / "psrr.data", 2)
-        axes.semilogx([r[0] for r in rows], [-20 * math.log10(r[1]) for r in rows], label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("rejection, vdda to out (dB)")
-    axes.set_title("supply rejection, core extracted")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "psrr.png")
+    corner_figure(
+        out / "psrr.png", "supply rejection, core extracted",
+        "frequency (Hz)", "rejection, vdda to out (dB)",
+        lambda corner: rejection(read_columns(runs / "spec/psrr" / corner / "psrr.data", 2)))
 
 
 def main():
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/curves"
     plot(runs, ROOT / "doc/plots")
-    plot_transients(runs, ROOT / "doc/plots")
 
 
 if __name__ == "__main__":
