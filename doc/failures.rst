@@ -120,3 +120,16 @@ The first timing script of the routed controller printed a setup and a hold slac
 OpenSTA's worst slack of a scene is in seconds, and the script formatted it as nanoseconds.
 The script now converts it, and it fails on a missing corner, a value that is not finite and the value OpenSTA gives where no path exists.
 
+Model bandwidth above the transistors
+-------------------------------------
+
+The first parameter set of the real-number model took all of the input admittance as capacitance to ground, and the model's bandwidth read 5.9 to 10.9 % above the transistors' over the five corners.
+M1's gate-drain capacitance, seen through the cascode, grows with the open-loop gain, so in the closed loop it acts as feedback capacitance beside Cf.
+The model bench now fits the input admittance to G + sC0 + sCm A(s), and the model carries Cm (about 5 fF) beside Cf, which brings it within 2.7 % at every corner (``model``).
+
+Layout-only patch of Cf refused
+-------------------------------
+
+A planted fault that drew Cf at twice its area in the layout alone left nothing simulated, because the extraction no longer matched the schematic.
+The patch now changes the feedback schematic and the layout together, as a designer resizing Cf would, and its fault entry rebuilds both.
+
