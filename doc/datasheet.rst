@@ -297,7 +297,7 @@ The model bench (``model`` in ``signoff/ruftia.toml``, command ``model/bench.py`
      - open.sp: gain at 10 kHz
    * - FT
      - Effective unity-gain frequency
-     - open.sp: |A| times frequency at the crossover of the loop gain A Yt / Yin
+     - open.sp: the magnitude of A times frequency at the crossover of the loop gain A Yt / Yin
    * - NOISE
      - Input-referred current noise density
      - closed.sp: .noise at 5 MHz, CMUT resistor noiseless
