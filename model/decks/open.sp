@@ -30,12 +30,11 @@ xcore in fo fb vb_p vb_pc vb_nc vb_n pd_h pd_hb vdda 0 ruftia_core
 xinject in inj_h inj_hb step_h vdda 0 ruftia_inject
 xoutsw fo out tbus oe_h oe_hb te_h te_hb vdda 0 ruftia_outsw
 
-* fb follows fo at dc through a filter with a 1e9 s time constant, so it is held at ac ground;
+* fb follows fo at dc through 1 GH and sits on 1 F, so it is held at ac ground with no amplifier in the loop;
 * vhold reads the current that the network delivers into fb
-rslow fo slow 1g
-cslow slow 0 1
-efb held 0 slow 0 1
-vhold fb held 0
+lbreak fo fb 1g
+chold fb held 1
+vhold held 0 0
 
 rload out 0 10k
 cload out 0 2p
