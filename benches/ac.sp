@@ -32,9 +32,9 @@ cbus tbus 0 5p
 
 .control
 set num_threads=1
-save v(in) v(out) v(xdut.xchannel.fo)
+save v(in) v(out) v(xdut.fo)
 op
-let offset = 1000*(v(xdut.xchannel.fo) - v(in))
+let offset = 1000*(v(xdut.fo) - v(in))
 echo "fo_offset_mv = $&offset"
 ac dec 100 100k 1g
 let tz = mag(v(out))

@@ -1,4 +1,7 @@
 ruftia_bias with the devices of one channel, operating point, vb_p noise and start-up
+.include $ROOT/build/spice/ruftia_filter.spice
+.include $ROOT/build/spice/ruftia_amp.spice
+.include $ROOT/build/spice/ruftia_follower.spice
 
 * supplies, one meter per block
 * the reference current passes the bias meter, and its waveform is set before each ramp
@@ -9,13 +12,14 @@ vfollower vdda vdda_follower 0
 iref vdda_bias iref dc 10u ac 1 pwl(0 10u 1u 10u)
 rref vdda_bias iref 10meg
 
-xbias iref vb_p vb_pc vb_nc vb_n vdda_bias 0 ruftia_bias
+xbias iref vb_p vb_pc vb_n vdda_bias 0 ruftia_bias
 
-* channel load, powered up
+* channel load behind its own filters, powered up
 * 100 kOhm from fo holds the input at its operating point, with Cf and the input
 * capacitance of the channel so that the loop stays stable through the ramp
-xamp in v2 vb_p vb_pc vb_nc 0 vdda_amp 0 ruftia_amp
-xfollower v2 fo vb_n vdda_follower vdda_follower 0 ruftia_follower
+xfilter vb_p vb_pc vb_n local_p local_pc local_n vdda_amp 0 ruftia_filter
+xamp in v2 local_p local_pc 0 vdda_amp 0 ruftia_amp
+xfollower v2 fo local_n vdda_follower vdda_follower 0 ruftia_follower
 rfb fo in 100k
 cfb fo in 72f
 cin in 0 2p
@@ -42,7 +46,7 @@ echo "i_bias_ma = $&i_bias_ma"
 let pulldown_na = 1e9*abs(@n.xbias.xmstp.nsg13_hv_pmos[ids])
 echo "pulldown_na = $&pulldown_na"
 set oplines = ( )
-foreach line vb_p vb_pc vb_nc vb_n
+foreach line vb_p vb_pc vb_n
   let value = v($line)
   set oplines = ( $oplines "$&value" )
 end
@@ -54,7 +58,7 @@ echo "vbp_noise_nv = $&vbp_noise_nv"
 
 * settling after vdda and iref are both up, against the last sample of each line
 * cases: reference steady through the ramp, rising with vdda, and rising from 1 us to 2 us
-save v(vb_p) v(vb_pc) v(vb_nc) v(vb_n)
+save v(vb_p) v(vb_pc) v(vb_n)
 set slowest = 0
 set spread = 0
 foreach case 1 2 3
@@ -74,7 +78,7 @@ foreach case 1 2 3
   let last = length(time) - 1
   let latest = 0
   let index = 0
-  foreach line vb_p vb_pc vb_nc vb_n
+  foreach line vb_p vb_pc vb_n
     let error = abs(v($line) - v($line)[last])
     let latest = max(latest, vecmax(time*(error gt 1m)))
     let index = index + 1

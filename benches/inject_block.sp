@@ -2,6 +2,8 @@ ruftia_inject block bench: charge into a held input, plate swing, added capacita
 
 .option method=gear reltol=1e-4
 
+.include $ROOT/build/spice/ruftia_level.spice
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 

@@ -1,5 +1,6 @@
 ruftia loop gain, broken between fo and fb by double injection
 .include $ROOT/spice/ruftia_core.spice
+.include $ROOT/spice/ruftia_channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param busmode=0 vinject=1 iinject=0
 
@@ -20,17 +21,9 @@ rcmut in cmut_dc 200k
 cblock cmut_dc 0 100n
 cpad in 0 1.5p
 
-* the channel as in ruftia_channel, with fo and fb apart
-xbias iref vb_p vb_pc vb_nc vb_n vdda 0 ruftia_bias
-xcore in fo fb vb_p vb_pc vb_nc vb_n pd_h pd_hb vdda 0 ruftia_core
-xinject in inj_h inj_hb step_h vdda 0 ruftia_inject
-xoutsw fo out tbus oe_h oe_hb te_h te_hb vdda 0 ruftia_outsw
-xpdinv pd_l pd vddd 0 sg13g2_inv_1
-xlspd pd_l pd_hb pd_h vddd vdda 0 ruftia_level
-xlsoe oe oe_h oe_hb vddd vdda 0 ruftia_level
-xlste te te_h te_hb vddd vdda 0 ruftia_level
-xlsinj inj inj_h inj_hb vddd vdda 0 ruftia_level
-xlsstep step step_h step_hb vddd vdda 0 ruftia_level
+* the macro as in ruftia, with fo and fb apart
+xbias iref vb_p vb_pc vb_n vdda 0 ruftia_bias
+xchannel in out tbus fo fb vb_p vb_pc vb_n pd oe te inj step vddd vdda 0 ruftia_channel
 
 * voltage injection in series, current injection into fo
 vbreak fb fo dc 0 ac {vinject}

@@ -1,6 +1,7 @@
 ruftia core loop gain, broken between fo and fb by double injection
 * the blocks around the core are bench loads here, from their schematics
 .include $ROOT/build/spice/ruftia_bias.spice
+.include $ROOT/build/spice/ruftia_filter.spice
 .include $ROOT/build/spice/ruftia_inject.spice
 .include $ROOT/build/spice/ruftia_outsw.spice
 .param busmode=0 vinject=1 iinject=0
@@ -26,8 +27,9 @@ rcmut in cmut_dc 200k
 cblock cmut_dc 0 100n
 cpad in 0 1.5p
 
-xbias iref vb_p vb_pc vb_nc vb_n vdda 0 ruftia_bias
-xcore in fo fb vb_p vb_pc vb_nc vb_n pd_h pd_hb vdda 0 ruftia_core
+xbias iref vb_p vb_pc vb_n vdda 0 ruftia_bias
+xfilter vb_p vb_pc vb_n local_p local_pc local_n vdda 0 ruftia_filter
+xcore in fo fb local_p local_pc local_n pd_h pd_hb vdda 0 ruftia_core
 xinject in inj_h inj_hb step_h vdda 0 ruftia_inject
 xoutsw fo out tbus oe_h oe_hb te_h te_hb vdda 0 ruftia_outsw
 

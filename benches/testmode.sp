@@ -42,7 +42,7 @@ cbus tbus 0 5p
 
 .control
 set num_threads=1
-save v(out) v(tbus) v(in) v(xdut.xchannel.fo) v(cmut_dc) i(vsense) i(vdda) v(xdut.xchannel.xinject.bot) v(xdut.xchannel.xinject.top)
+save v(out) v(tbus) v(in) v(xdut.fo) v(cmut_dc) i(vsense) i(vdda) v(xdut.xchannel.xinject.bot) v(xdut.xchannel.xinject.top)
 tran 1n 34u 0 1n
 
 * supply current with channel 0 powered down, and on
@@ -87,7 +87,7 @@ let wake_area_vns = (base1*200n - area1)*1e9
 meas tran reset_top_min_v min v(xdut.xchannel.xinject.top) from=27.9u to=28.5u
 
 * fo against in while the channel is quiet in normal mode
-let fo_in = v(xdut.xchannel.fo) - v(in)
+let fo_in = v(xdut.fo) - v(in)
 meas tran fo_in_avg avg fo_in from=30.3u to=31u
 let fo_offset_mv = fo_in_avg*1e3
 

@@ -31,7 +31,7 @@ cbus tbus 0 5p
 
 .control
 set num_threads=1
-save v(out) v(xdut.xchannel.fo)
+save v(out) v(xdut.fo)
 
 * amplitude for 1.0 Vpp from this corner's own transimpedance
 ac lin 1 3e6 3e6
@@ -48,7 +48,7 @@ tran 0.2n 3u 0 0.5n
 meas tran vmax max v(out) from=2.6667u to=3u
 meas tran vmin min v(out) from=2.6667u to=3u
 let out_vpp = vmax - vmin
-fourier 3e6 v(xdut.xchannel.fo)
+fourier 3e6 v(xdut.fo)
 let thd_fo_db = 20*log10(thd11/100)
 * each fourier call numbers its results, so the second is thd21
 fourier 3e6 v(out)

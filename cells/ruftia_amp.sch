@@ -8,7 +8,6 @@ C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -300 -180 0 0 {name=p2 lab=v2}
 C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=vb_p}
 C {devices/ipin.sym} -300 -140 0 0 {name=p4 lab=vb_pc}
-C {devices/ipin.sym} -300 -120 0 0 {name=p5 lab=vb_nc}
 C {devices/ipin.sym} -300 -100 0 0 {name=p6 lab=pd}
 C {devices/iopin.sym} -300 -80 0 0 {name=p7 lab=vdda}
 C {devices/iopin.sym} -300 -60 0 0 {name=p8 lab=vssa}
@@ -38,7 +37,7 @@ C {devices/lab_pin.sym} 20 -600 0 1 {name=l16 lab=vdda}
 T {1.2 ma source, vdsat 0.2 v, l 0.6 u for output resistance} 60 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=MPD l=0.4u w=300u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -830 0 1 {name=l17 lab=vdda}
-C {devices/lab_pin.sym} -20 -800 0 0 {name=l18 lab=pd}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l18 lab=pd_gate}
 C {devices/lab_pin.sym} 20 -770 0 1 {name=l19 lab=vsw}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l20 lab=vdda}
 T {power-down switch, 15 ohm on, under 20 mv lost} 60 -810 0 0 0.2 0.2 {}
@@ -52,3 +51,31 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CC model=cap_cmim w=15u l=15u m=1 spi
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l25 lab=v2}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l26 lab=vssa}
 T {compensation, sets the crossover near 75 mhz at tt with the core extracted} 360 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -800 0 0 {name=RPD model=rppd w=0.5u l=192u b=0 m=1 body=vssa spiceprefix=X}
+C {devices/lab_pin.sym} 600 -830 0 1 {name=l27 lab=pd}
+C {devices/lab_pin.sym} 600 -770 0 1 {name=l28 lab=pd_gate}
+T {100 kohm} 660 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CPD model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -630 0 1 {name=l29 lab=pd_gate}
+C {devices/lab_pin.sym} 600 -570 0 1 {name=l30 lab=vdda}
+T {2 pf, the gate of mpd follows vdda above 600 khz, so its on-resistance no longer moves with the supply} 660 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=M4L l=0.6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -630 0 1 {name=l31 lab=vsw}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l32 lab=vb_p}
+C {devices/lab_pin.sym} 920 -570 0 1 {name=l33 lab=vb_nc}
+C {devices/lab_pin.sym} 920 -600 0 1 {name=l34 lab=vdda}
+T {m4 at 1/100 behind mpd, so the cascode bias is made here and goes down with the channel} 960 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -400 0 0 {name=M2L l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -430 0 1 {name=l35 lab=vb_nc}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=l36 lab=vb_nc}
+C {devices/lab_pin.sym} 920 -370 0 1 {name=l37 lab=v1l}
+C {devices/lab_pin.sym} 920 -400 0 1 {name=l38 lab=vssa}
+T {m2 at 1/100, the same current density} 960 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -200 0 0 {name=RNL model=rppd w=0.5u l=64.3u b=0 m=1 body=vssa spiceprefix=X}
+C {devices/lab_pin.sym} 900 -230 0 1 {name=l39 lab=v1l}
+C {devices/lab_pin.sym} 900 -170 0 1 {name=l40 lab=vssa}
+T {33 kohm, 0.4 v for the drain of m1} 960 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CNL model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -30 0 1 {name=l41 lab=vb_nc}
+C {devices/lab_pin.sym} 900 30 0 1 {name=l42 lab=vssa}
+T {2 pf holds the gate of m2 against its own drain} 960 -10 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 100 {}
+B 4 -80 -20 80 80 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=in dir=in}
 L 7 -100 0 -80 0 {}
 T {in} -75 -6 0 0 0.2 0.2 {}
@@ -20,17 +20,14 @@ T {vb_p} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=vb_pc dir=in}
 L 7 -100 40 -80 40 {}
 T {vb_pc} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=vb_nc dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=pd dir=in}
 L 7 -100 60 -80 60 {}
-T {vb_nc} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=pd dir=in}
-L 7 -100 80 -80 80 {}
-T {pd} -75 74 0 0 0.2 0.2 {}
+T {pd} -75 54 0 0 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=vdda dir=inout}
 L 7 80 20 100 20 {}
 T {vdda} 75 14 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=vssa dir=inout}
 L 7 80 40 100 40 {}
 T {vssa} 75 34 0 1 0.2 0.2 {}
-T {@symname} -60 105 0 0 0.25 0.25 {}
+T {@symname} -60 85 0 0 0.25 0.25 {}
 T {@name} -80 -40 0 0 0.2 0.2 {}

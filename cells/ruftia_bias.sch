@@ -7,7 +7,6 @@ E {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=vb_p}
 C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=vb_pc}
-C {devices/opin.sym} -400 -240 0 0 {name=p4 lab=vb_nc}
 C {devices/opin.sym} -400 -220 0 0 {name=p5 lab=vb_n}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vdda}
 C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=vssa}
@@ -40,7 +39,7 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l16 lab=vbs0}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l17 lab=vbs0}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l18 lab=vdda}
-T {keeps vb_nc and vb_n off the slow vb_p node} 60 1190 0 0 0.2 0.2 {}
+T {keeps vb_n off the slow vb_p node} 60 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -800 0 0 {name=MSP l=0.4u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -830 0 1 {name=l19 lab=vdda}
 C {devices/lab_pin.sym} 1380 -800 0 0 {name=l20 lab=vssa}
@@ -117,38 +116,14 @@ C {sg13g2_pr/cap_cmim.sym} 2800 1200 0 0 {name=CP10 model=cap_cmim w=73u l=73u m
 C {devices/lab_pin.sym} 2800 1170 0 1 {name=l59 lab=vb_p}
 C {devices/lab_pin.sym} 2800 1230 0 1 {name=l60 lab=vdda}
 T {as cp1} 2860 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 1600 0 0 {name=RPC w=1u l=38.5u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 1600 0 0 {name=RPC w=1u l=7.7u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2800 1570 0 1 {name=l61 lab=vbpc0}
 C {devices/lab_pin.sym} 2800 1630 0 1 {name=l62 lab=vb_pc}
-T {corner 1.6 mhz with the 5 kohm of vbpc0, 0.9 mhz under eight channels} 2860 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 1800 0 0 {name=CPC model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
+T {2 kohm, since every channel filters vb_pc again; 10 kohm slowed the line under the channel's filter} 2860 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 1800 0 0 {name=CPC model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 1770 0 1 {name=l63 lab=vb_pc}
 C {devices/lab_pin.sym} 2800 1830 0 1 {name=l64 lab=vdda}
-T {on vdda like the source of m3} 2860 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -800 0 0 {name=MPN l=2u w=9u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 4220 -830 0 1 {name=l65 lab=vdda}
-C {devices/lab_pin.sym} 4180 -800 0 0 {name=l66 lab=vbs0}
-C {devices/lab_pin.sym} 4220 -770 0 1 {name=l67 lab=vbnc0}
-C {devices/lab_pin.sym} 4220 -800 0 1 {name=l68 lab=vdda}
-T {three units, 10 ua} 4260 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 -600 0 0 {name=M2R l=0.45u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4220 -630 0 1 {name=l69 lab=vbnc0}
-C {devices/lab_pin.sym} 4180 -600 0 0 {name=l70 lab=vbnc0}
-C {devices/lab_pin.sym} 4220 -570 0 1 {name=l71 lab=v1r}
-C {devices/lab_pin.sym} 4220 -600 0 1 {name=l72 lab=vssa}
-T {1.7 u, m2 of 200 u at its current density, so v1 holds} 4260 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 -400 0 0 {name=RN w=1u l=153.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 4200 -430 0 1 {name=l73 lab=v1r}
-C {devices/lab_pin.sym} 4200 -370 0 1 {name=l74 lab=vssa}
-T {0.4 v, the drain voltage of m1} 4260 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 -200 0 0 {name=RNC w=1u l=38.5u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 4200 -230 0 1 {name=l75 lab=vbnc0}
-C {devices/lab_pin.sym} 4200 -170 0 1 {name=l76 lab=vb_nc}
-T {corner 1 mhz with the 48 kohm of the replica} 4260 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 0 0 0 {name=CNC model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4200 -30 0 1 {name=l77 lab=vb_nc}
-C {devices/lab_pin.sym} 4200 30 0 1 {name=l78 lab=vssa}
-T {2.5 pf} 4260 -10 0 0 0.2 0.2 {}
+T {3 pf on vdda like the source of m3; every channel adds its own filter} 2860 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 400 0 0 {name=MPK l=2u w=23.2u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 370 0 1 {name=l79 lab=vdda}
 C {devices/lab_pin.sym} 4180 400 0 0 {name=l80 lab=vbs0}
@@ -187,7 +162,7 @@ C {sg13g2_pr/cap_cpara.sym} 4200 2000 0 0 {name=CW3 model=cparasitic C=5f spicep
 C {devices/lab_pin.sym} 4200 1970 0 1 {name=l99 lab=vbs0}
 C {devices/lab_pin.sym} 4200 2030 0 1 {name=l100 lab=vssa}
 T {wiring of vbs0} 4260 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -800 0 0 {name=MSTS l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -800 0 0 {name=MSTS l=0.6u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5620 -830 0 1 {name=l101 lab=vdda}
 C {devices/lab_pin.sym} 5580 -800 0 0 {name=l102 lab=vb_p}
 C {devices/lab_pin.sym} 5620 -770 0 1 {name=l103 lab=ready}

@@ -78,14 +78,6 @@ C {sg13g2_pr/cap_cmim.sym} 3600 800 0 0 {name=CB model=cap_cmim w=5.75e-6 l=5.75
 C {devices/lab_pin.sym} 3600 770 0 1 {name=l47 lab=bot}
 C {devices/lab_pin.sym} 3600 830 0 1 {name=l48 lab=vssa}
 T {50 fF keeps bot stiff against the driver's own gate charge while top floats} 3660 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3600 0 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 3600 -30 0 1 {name=l49 lab=top}
-C {devices/lab_pin.sym} 3600 30 0 1 {name=l50 lab=vssa}
-T {wire load} 3660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3600 250 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3600 220 0 1 {name=l51 lab=bot}
-C {devices/lab_pin.sym} 3600 280 0 1 {name=l52 lab=vssa}
-T {wire load} 3660 230 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=connect}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=connect_b}

@@ -78,14 +78,6 @@ C {devices/lab_pin.sym} 2180 900 0 0 {name=l46 lab=n2}
 C {devices/lab_pin.sym} 2220 930 0 1 {name=l47 lab=vssa}
 C {devices/lab_pin.sym} 2220 900 0 1 {name=l48 lab=vssa}
 T {output driver, rated L for the full supply on its gate} 2260 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 500 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 3400 470 0 1 {name=l49 lab=n1}
-C {devices/lab_pin.sym} 3400 530 0 1 {name=l50 lab=vssa}
-T {wire load} 3460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 700 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 3400 670 0 1 {name=l51 lab=n2}
-C {devices/lab_pin.sym} 3400 730 0 1 {name=l52 lab=vssa}
-T {wire load} 3460 680 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=a}
 C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=y}
 C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=y_b}

@@ -37,14 +37,6 @@ C {devices/lab_pin.sym} 1380 500 0 0 {name=l16 lab=te_b}
 C {devices/lab_pin.sym} 1420 530 0 1 {name=l17 lab=tbus}
 C {devices/lab_pin.sym} 1420 500 0 1 {name=l18 lab=vdda}
 T {completes the bus gate} 1460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2600 -30 0 1 {name=l19 lab=mid}
-C {devices/lab_pin.sym} 2600 30 0 1 {name=l20 lab=vssa}
-T {wire load} 2660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 250 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 2600 220 0 1 {name=l24 lab=fo}
-C {devices/lab_pin.sym} 2600 280 0 1 {name=l25 lab=vssa}
-T {n-well of mp1 to the substrate, about 100 um2} 2660 230 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=fo}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=tbus}

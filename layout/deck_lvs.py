@@ -1,6 +1,7 @@
-"""LVS of the drawn core by the kit's KLayout deck, which extracts the follower's isolbox.
+"""LVS of a drawn block by the kit's KLayout deck, which extracts the isolbox.
 
-signoff's LVS cannot read an isolbox in the schematic, so this run stands in for it.
+signoff's LVS cannot read an isolbox in the schematic, so this run stands in for it on the blocks
+that hold one. Usage: deck_lvs.py [CELL SCHEMATIC...], the core by default.
 """
 
 import os
@@ -10,9 +11,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LAYOUT = Path(os.environ.get("LAYOUT_DIR", ROOT / "build/layout"))
-SCHEMATICS = ["spice/ruftia_core.spice", "build/spice/ruftia_amp.spice", "build/spice/ruftia_follower.spice",
-              "build/spice/ruftia_feedback.spice"]
+LAYOUT = Path(os.environ.get("LAYOUT_DIR", ROOT / "build/layout")).resolve()
+CORE = ["ruftia_core", "spice/ruftia_core.spice", "build/spice/ruftia_amp.spice", "build/spice/ruftia_follower.spice",
+        "build/spice/ruftia_feedback.spice"]
 DECK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs"
 
 
@@ -24,26 +25,27 @@ def deck_netlist(texts):
     return re.sub(r"(?m)^(DW \S+) \S+ (\S+ isolbox)", r"\1 isolbox_well \2", text)
 
 
-def main():
-    work = LAYOUT / "deck_lvs"
+def main(arguments):
+    cell, *schematics = arguments or CORE
+    work = LAYOUT / "deck_lvs" / cell
     work.mkdir(parents=True, exist_ok=True)
-    texts = [(ROOT / name).read_text() for name in SCHEMATICS]
-    netlist = work / "ruftia_core.cdl"
-    netlist.write_text("* ruftia_core for the kit's LVS deck\n" + deck_netlist(texts))
-    settings = {"input": LAYOUT / "ruftia_core.gds", "topcell": "ruftia_core", "schematic": netlist, "report": work / "ruftia_core.lvsdb",
+    texts = [(ROOT / name).read_text() for name in schematics]
+    netlist = work / f"{cell}.cdl"
+    netlist.write_text(f"* {cell} for the kit's LVS deck\n" + deck_netlist(texts))
+    settings = {"input": LAYOUT / f"{cell}.gds", "topcell": cell, "schematic": netlist, "report": work / f"{cell}.lvsdb",
                 "target_netlist": work / "layout.cir", "log": work / "deck.log", "run_mode": "flat", "thr": 1}
     command = ["klayout", "-b", "-r", str(DECK)] + [word for key, value in settings.items() for word in ("-rd", f"{key}={value}")]
     done = subprocess.run(command, capture_output=True, text=True)
     (work / "run.log").write_text(done.stdout + done.stderr)
     if "LVS Total Run time" not in done.stdout:
-        print(f"ruftia_core: the kit's LVS deck stopped early; see {work / 'run.log'}")
+        print(f"{cell}: the kit's LVS deck stopped early; see {work / 'run.log'}")
         return 1
     if "Congratulations! Netlists match." not in done.stdout:
-        print(f"ruftia_core: no match by the kit's LVS deck; see {work / 'ruftia_core.lvsdb'}")
+        print(f"{cell}: no match by the kit's LVS deck; see {work / f'{cell}.lvsdb'}")
         return 1
-    print("ruftia_core: layout and schematic match by the kit's LVS deck")
+    print(f"{cell}: layout and schematic match by the kit's LVS deck")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -6,98 +6,13 @@
 #   fo: up to 60 fF, 0.3 deg, on top of the isolated well's own junction
 #   in to fb outside cf: up to 3 fF, since it adds to cf and lowers the bandwidth
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
+source [file join [file dirname [info script]] draw.tcl]
 
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# one cut with landing pads, from metal $bottom up to metal $top
-proc stack {x y bottom top} {
-    set cuts {via1 via2 via3 via4}
-    for {set level $bottom} {$level < $top} {incr level} {
-        set pad [expr {$level == 1 ? 0.15 : 0.2}]
-        rect m$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        rect m[expr {$level + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        rect [lindex $cuts [expr {$level - 1}]] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# kit device centred on x y, with what the wiring needs to know of it
-proc device {name type x y params} {
-    set cell [magic::gencell_makecell sg13g2::$type {*}$params]
-    load ruftia_core
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell child 0 0
-    identify $name
-    set w [dict get $params w]
-    set l [dict get $params l]
-    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
-    return [dict create x $x y $y w $w l $l nf $nf pitch [expr {$l + 0.38}]]
-}
-
-proc strip {dev k} {
-    dict with dev {return [expr {$x + ($k - $nf / 2.0) * $pitch}]}
-}
-
-proc gate {dev k} {
-    dict with dev {return [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]}
-}
-
-proc every {first last} {
-    set found {}
-    for {set k $first} {$k <= $last} {incr k 2} {lappend found $k}
-    return $found
-}
-
-# horizontal metal2 strap at height y, with a via on each listed strip
-proc strap {dev strips y {left ""} {right ""}} {
-    set nf [dict get $dev nf]
-    if {$left eq ""} {set left [expr {[strip $dev 0] - 0.2}]}
-    if {$right eq ""} {set right [expr {[strip $dev $nf] + 0.2}]}
-    rect m2 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
-    foreach k $strips {
-        set sx [strip $dev $k]
-        rect via1 [expr {$sx - 0.1}] [expr {$y - 0.2}] [expr {$sx + 0.1}] [expr {$y + 0.2}]
-    }
-}
-
-# metal1 comb under the device that joins the listed strips
-proc comb {dev strips} {
-    dict with dev {
-        set bottom [expr {$y - $w / 2.0 - 0.75}]
-        rect m1 [expr {[strip $dev 0] - 0.15}] $bottom [expr {[strip $dev $nf] + 0.15}] [expr {$bottom + 0.3}]
-        foreach k $strips {
-            set sx [strip $dev $k]
-            rect m1 [expr {$sx - 0.13}] $bottom [expr {$sx + 0.13}] [expr {$y - $w / 2.0}]
-        }
-    }
-    return $bottom
-}
-
-# metal1 strap over the gate contacts at the top, returns its centre height
-proc gates {dev} {
-    dict with dev {
-        set bottom [expr {$y + $w / 2.0 + 0.02}]
-        rect m1 [expr {[gate $dev 0] - 0.2}] $bottom [expr {[gate $dev [expr {$nf - 1}]] + 0.2}] [expr {$bottom + 0.48}]
-    }
-    return [expr {$bottom + 0.24}]
-}
-
-cellname create ruftia_core
-load ruftia_core
+set top ruftia_core
+set height 126
+set barline 124.14
+cellname create $top
+load $top
 snap internal
 
 set nmos {guard 0 topc 1 botc 0 doports 0 viasrc 0 viadrn 0 viagate 0}
@@ -149,7 +64,7 @@ set pdb [gates $msw]
 comb $msw [every 0 4]
 rect m1 [expr {[strip $msw 2] - 0.13}] 0.3 [expr {[strip $msw 2] + 0.13}] 6.4
 
-# follower in its isolated p-well, the deep n-well tied to vdda
+# follower in its isolated p-well, the deep n-well tied to its drain
 box values 53um 2um 83um 22um
 sg13g2::deep_nwell_draw
 # widen the generator's ring, since the deck asks for 0.62 um of n-well over nBuLay around an isolated p-well
@@ -162,7 +77,7 @@ box values 56um 4.3um 80um 19.7um
 sg13g2::subconn_guard_draw
 set mfbottom [comb $mf [every 0 20]]
 rect m1 [expr {[strip $mf 10] - 0.13}] 4.2 [expr {[strip $mf 10] + 0.13}] $mfbottom
-strap $mf [every 0 20] 9.5 [expr {[strip $ms 1] - 0.2}] 88
+strap $mf [every 0 20] 9.5 [expr {[strip $ms 1] - 0.2}] 88.5
 strap $ms {1 3} 9.5
 strap $mf [every 1 19] 14.5 "" 87.3
 rect m1 82.8 14.2 83.3 14.8
@@ -170,7 +85,7 @@ stack 83.05 14.5 1 2
 set v2gate [gates $mf]
 
 # substrate ties, bottom rail and the strip between the nmos and pmos groups
-rect m1 0 0.3 88 0.9
+rect m1 0 0.3 104.4 0.9
 box values 0.6um 0.45um 50.5um 0.75um
 sg13g2::subconn_draw
 box values 13um 24.35um 87.5um 24.65um
@@ -178,7 +93,7 @@ sg13g2::subconn_draw
 rect m1 4.9 0.3 5.1 2.9
 
 # pmos group in one n-well with its ring on vdda, and a tie row under m4
-box values 24um 27um 69um 80um
+box values 24um 27um 73um 80um
 sg13g2::nwell_draw
 box values 24.5um 41.35um 68.5um 41.65um
 paint nsc
@@ -216,10 +131,7 @@ foreach x {42 50} {
     rect m1 [expr {$x - 0.25}] 79.7 [expr {$x + 0.25}] 80.3
     stack $x 80 1 3
 }
-stack 87.0 14.5 2 3
-rect m3 86.8 14.5 87.2 81
-stack 87.0 81 3 4
-pin vdda m4 24 80.5 88 81.6
+rect m4 24 80.5 88 81.6
 
 # v2 trunk between the groups, to m3, the follower gate and cc
 rect m4 33 22.7 79 23.5
@@ -244,30 +156,38 @@ stack 85.5 28.5 3 5
 rect m3 85.3 24.5 85.7 28.5
 stack 85.5 24.5 1 3
 
-# bias and control pins
-foreach {name dev finger y} [list vb_nc $m2 0 $vbnc vb_n $ms 1 $vbn pd_b $msw 2 $pdb] {
-    set gx [gate $dev $finger]
-    stack $gx $y 1 3
-    rect m3 [expr {$gx - 0.2}] 0 [expr {$gx + 0.2}] $y
-    pin $name m3 [expr {$gx - 0.2}] 0 [expr {$gx + 0.2}] 0.4
-}
+# pd to the clamp and the top edge; mpd's gate goes to the filtered pd_gate above
 stack 36 $pdgate 1 2
 rect m2 23 [expr {$pdgate - 0.2}] 36.2 [expr {$pdgate + 0.2}]
 stack 23.2 $pdgate 2 3
-rect m3 23.0 $pdgate 23.4 81.6
-stack 23.2 79.0 3 4
-rect m4 23.0 78.7 [gate $mpd 10] 79.3
-stack [gate $mpd 10] 79.0 3 4
-rect m3 [expr {[gate $mpd 10] - 0.2}] $pdtop [expr {[gate $mpd 10] + 0.2}] 79.0
-stack [gate $mpd 10] $pdtop 1 3
-pin pd m3 23.0 81.2 23.4 81.6
-foreach {name y} [list vb_pc $vbpc vb_p $vbp] dev [list $m3 $m4] {
+rect m3 23.0 $pdgate 23.4 $height
+pin pd m3 23.0 [expr {$height - 0.4}] 23.4 $height
+set pdx [gate $mpd 10]
+stack $pdx $pdtop 1 3
+rect m3 [expr {$pdx - 0.2}] $pdtop [expr {$pdx + 0.2}] $barline
+
+# vb_n and pd_b leave the nmos row on metal2 under the pmos well, then rise on the right
+set gx [gate $ms 1]
+stack $gx $vbn 1 2
+rect m2 [expr {$gx - 0.2}] $vbn [expr {$gx + 0.2}] 25.9
+rect m2 [expr {$gx - 0.2}] 25.7 96.2 26.1
+set gx [gate $msw 2]
+stack $gx $pdb 1 3
+rect m3 [expr {$gx - 0.2}] $pdb [expr {$gx + 0.2}] 26.9
+stack $gx 26.9 2 3
+rect m2 [expr {$gx - 0.2}] 26.7 98.2 27.1
+
+# vb_pc and vb_p, fo, vb_n and pd_b as columns to the top edge
+foreach {name y} [list vb_pc $vbpc vb_p $vbp] dev [list $m3 $m4] column {92.3 90.3} {
     set gx [gate $dev 39]
     stack $gx $y 1 2
-    rect m2 [expr {$gx - 0.2}] [expr {$y - 0.2}] 88 [expr {$y + 0.2}]
-    pin $name m2 87.6 [expr {$y - 0.2}] 88 [expr {$y + 0.2}]
+    rect m2 [expr {$gx - 0.2}] [expr {$y - 0.2}] [expr {$column + 0.2}] [expr {$y + 0.2}]
 }
-pin fo m2 87.6 9.2 88 9.8
+foreach {name x y} {fo 88.3 9.5 vb_p 90.3 58.76 vb_pc 92.3 39.26 vb_n 96.0 25.9 pd_b 98.0 26.9} {
+    stack $x $y 2 3
+    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $height
+    pin $name m3 [expr {$x - 0.2}] [expr {$height - 0.4}] [expr {$x + 0.2}] $height
+}
 pin vssa m1 0 0.3 0.4 0.9
 
 # feedback network: rf serpentine of four rppd bars and cf beside it
@@ -295,11 +215,127 @@ rect m5 17.0 23.5 18.0 24.5
 stack 17.5 24.0 2 5
 rect m2 17.3 $ingate 17.7 24.0
 
-# fb: pin, rf4 and the cf bottom plate
+# fb: rf4, the cf bottom plate and a column up the left edge
 stack 2 $low 1 3
-rect m3 0 [expr {$low - 0.2}] 14.6 [expr {$low + 0.2}]
+rect m3 0.1 [expr {$low - 0.2}] 14.6 [expr {$low + 0.2}]
 stack 14.4 $low 3 5
-pin fb m3 0 [expr {$low - 0.2}] 0.4 [expr {$low + 0.2}]
+rect m3 0.1 $low 0.5 $height
+pin fb m3 0.1 [expr {$height - 0.4}] 0.5 $height
+
+# local cascode bias: m4l beside m4 in the widened well, m2l and rnl on the right, cnl over the pmos group
+set m4l [device M4L sg13_hv_pmos 69.5 55.5 [dict merge $pmos {w 6 l 0.6 nf 1}]] ;# m4 at 1/100 behind mpd
+strap $m4l {0} 54.75 65.6
+strap $m4l {1} 53 [expr {[strip $m4l 0] - 0.2}] 74.7
+gates $m4l
+rect m1 65.2 58.52 69.4 59.0
+set m2l [device M2L sg13_hv_nmos 85.5 49 [dict merge $nmos {w 2 l 0.45 nf 1}]] ;# m2 at 1/100
+strap $m2l {1} 49.3 85.3 86.2
+gates $m2l
+rect via1 85.4 50.16 85.6 50.36
+rect m2 74.3 49.0 86.2 50.46
+rect m1 [expr {[strip $m2l 0] - 0.13}] 46.04 [expr {[strip $m2l 0] + 0.13}] 48.4
+rect m1 81.77 46.04 [expr {[strip $m2l 0] + 0.13}] 46.33
+box values 86.8um 47.9um 87.1um 50.1um
+sg13g2::subconn_draw
+rect m1 86.8 44.8 87.1 48.0
+foreach x {80 82} index {1 2} {
+    device RNL$index rppd $x 62.5 {w 0.5 l 32.15 guard 0 bar 0 vias 0 doports 0} ;# 33 kohm in two bars
+}
+rect m1 79.77 [expr {78.815 - 0.145}] 82.23 [expr {78.815 + 0.145}]
+rect m1 79.87 24.5 80.13 46.3
+rect m1 79.87 44.8 87.1 45.1
+device CNL cap_cmim 46 58 {w 36.5 l 36.5 doports 0} ;# 2 pf
+rect m5 28.8 24.3 29.2 39.5
+stack 29 24.5 1 5
+rect m6 60 57.48 75.3 59.12
+topvia 74.5 58.3
+stack 74.5 58.3 3 5
+rect m3 74.3 25.5 74.7 58.3
+stack 74.5 53 2 3
+stack 74.5 50.26 2 3
+stack 74.5 25.5 3 4
+rect m4 26.07 25.3 74.7 25.7
+rect m4 26.07 22.1 26.47 25.7
+stack [gate $m2 0] $vbnc 1 4
+
+# follower drain cascode right of the isolated well
+set mfc [device MFC sg13_hv_nmos 94 12 [dict merge $nmos {w 10 l 0.45 nf 10}]] ;# 100u, keeps vdda ripple off the follower
+strap $mfc [every 1 9] 14.5 87.0
+strap $mfc [every 0 10] 9.5 "" 102.2
+set casgate [gates $mfc]
+box values 88.6um 5.6um 99.4um 18.6um
+sg13g2::subconn_guard_draw
+rect m1 93.9 0.6 94.1 5.7
+stack 102 9.5 2 3
+rect m3 101.8 9.5 102.2 $height
+stack [gate $mfc 9] $casgate 1 3
+rect m3 [gate $mfc 9] [expr {$casgate - 0.2}] 100.2 [expr {$casgate + 0.2}]
+rect m3 99.8 [expr {$casgate - 0.2}] 100.2 $barline
+
+# the filters on the mpd gate and the cascode gate, bars under their plates
+foreach x {2 4 6 8 10 12 14 16} index {1 2 3 4 5 6 7 8} {
+    device RPD$index rppd $x 98 {w 0.5 l 24 guard 0 bar 0 vias 0 doports 0} ;# 100 kohm in eight bars
+}
+foreach x {60 62 64 66 68 70 72 74} index {1 2 3 4 5 6 7 8} {
+    device RC$index rppd $x 98 {w 0.5 l 24 guard 0 bar 0 vias 0 doports 0} ;# 100 kohm in eight bars
+}
+set low [expr {98 - 12.24}]
+set high [expr {98 + 12.24}]
+foreach first {2 60} {
+    foreach step {0 4 8 12} {
+        set x [expr {$first + $step}]
+        rect m1 [expr {$x - 0.23}] [expr {$low - 0.145}] [expr {$x + 2.23}] [expr {$low + 0.145}]
+    }
+    foreach step {2 6 10} {
+        set x [expr {$first + $step}]
+        rect m1 [expr {$x - 0.23}] [expr {$high - 0.145}] [expr {$x + 2.23}] [expr {$high + 0.145}]
+    }
+}
+device CPD cap_cmim 19 103.5 {w 36.5 l 36.5 doports 0} ;# 2 pf to vdda
+device CCF cap_cmim 75 103.5 {w 36.5 l 36.5 doports 0} ;# 2 pf to vssa
+
+# pd into the first rpd bar, pd_gate from the last one to cpd and the mpd gate
+rect m3 1.8 125.1 23.4 125.5
+rect m3 1.8 $high 2.2 125.5
+stack 2 $high 1 3
+stack 16 $high 1 2
+rect m2 15.8 $high 16.2 $barline
+stack 16 $barline 2 5
+topvia 16 $barline
+stack $pdx $barline 3 5
+topvia $pdx $barline
+rect m6 15.2 [expr {$barline - 0.82}] [expr {$pdx + 0.82}] [expr {$barline + 0.82}]
+rect m6 29.18 120.5 30.82 $barline
+
+# vdda into the first rc bar, vcasc from the last one to ccf and the cascode gate
+stack 60 $high 1 2
+rect m2 59.8 $high 60.2 125.45
+stack 60 125.45 2 4
+stack 74 $high 1 2
+rect m2 73.8 $high 74.2 $barline
+stack 74 $barline 2 5
+topvia 74 $barline
+stack 100 $barline 3 5
+topvia 100 $barline
+rect m6 73.18 [expr {$barline - 0.82}] 100.82 [expr {$barline + 0.82}]
+rect m6 79.18 120.5 80.82 $barline
+
+# plates: cpd to vdda, ccf to vssa through a column at the right edge
+rect m5 19.8 122.0 20.2 125.65
+stack 20 125.45 4 5
+stack 104 0.6 1 4
+rect m4 103.8 0.6 104.2 85.4
+stack 104 85.4 4 5
+rect m5 93.5 85.0 104.2 85.8
+
+# vdda along the top edge, joined to the rail over the pmos group
+foreach x {41 52} {
+    stack $x 81.05 3 4
+    rect m3 [expr {$x - 0.2}] 81.05 [expr {$x + 0.2}] 125.45
+    stack $x 125.45 3 4
+}
+stack 102 125.45 3 4
+pin vdda m4 0 124.9 105 $height
 
 gds write $out/ruftia_core.gds
 quit -noprompt

@@ -2,22 +2,28 @@ LAYOUT_DIR := build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
+# every block with a script in layout/; those that hold an isolated p-well get the project's own
+# extraction, since Magic extracts no isolbox
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/ruftia_*.tcl)))
+ISOLATED_CELLS := $(filter ruftia_core ruftia_outsw ruftia_channel,$(LAYOUT_CELLS))
+
 .PHONY: layout lvs-core layout-plot
 
-# the drawn core and its own extraction are part of every build, since signoff run reads both
+# the drawn blocks and their own extractions are part of every build, since signoff run reads both
 all: layout
 
-layout: $(LAYOUT_DIR)/ruftia_core.gds $(LAYOUT_DIR)/ruftia_core.spice
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds) $(ISOLATED_CELLS:%=$(LAYOUT_DIR)/%.spice)
 
-$(LAYOUT_DIR)/ruftia_core.gds: layout/ruftia_core.tcl layout/finish_gds.py
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/finish_gds.py
 	@mkdir -p $(LAYOUT_DIR)
-	$(MAGIC) layout/ruftia_core.tcl > $(LAYOUT_DIR)/draw.log 2>&1 || { tail -20 $(LAYOUT_DIR)/draw.log; exit 1; }
+	$(MAGIC) layout/$*.tcl > $(LAYOUT_DIR)/$*.draw.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*.draw.log; exit 1; }
+	@test -f $@ || { echo "$@: not written, see $(LAYOUT_DIR)/$*.draw.log"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/finish_gds.py $@
 
-$(LAYOUT_DIR)/ruftia_core.spice: $(LAYOUT_DIR)/ruftia_core.gds layout/extract_core.tcl
-	rm -f $@ $(LAYOUT_DIR)/ruftia_core_magic.spice
-	$(MAGIC) layout/extract_core.tcl > $(LAYOUT_DIR)/extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/extract.log; exit 1; }
-	@grep -q '^XDW .* isolbox ' $@ || { echo "$@: no isolbox"; rm -f $@; exit 1; }
+$(LAYOUT_DIR)/%.spice: $(LAYOUT_DIR)/%.gds layout/extract.tcl
+	rm -f $@ $(LAYOUT_DIR)/$*_magic.spice
+	CELL=$* $(MAGIC) layout/extract.tcl > $(LAYOUT_DIR)/$*.extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*.extract.log; exit 1; }
+	@grep -q '^XDW[0-9]* .* isolbox ' $@ || { echo "$@: no isolbox"; rm -f $@; exit 1; }
 	@test $@ -nt $< || { echo "$@: older than the layout"; rm -f $@; exit 1; }
 
 lvs-core: netlists layout

@@ -1,14 +1,15 @@
-# Magic's IHP extraction has no isolbox, so the follower's isolated well is added to the
-# netlist here, with its terminals taken from the drawn wells and its size from the deep n-well.
+# Magic's IHP extraction has no isolbox, so each isolated p-well is added to the netlist here,
+# with its terminals taken at the points that finish_gds.py wrote and its size from the deep n-well.
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set cell $env(CELL)
 
 drc off
-gds read $out/ruftia_core.gds
-load ruftia_core
+gds read $out/$cell.gds
+load $cell
 select top cell
-flatten ruftia_core_flat
-load ruftia_core_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 extract do local
 extract path $out
@@ -17,9 +18,9 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 # ext2spice does not follow the extract path, so it is given the folder of the .ext files
-file delete -force $out/ruftia_core_magic.spice
-ext2spice -p $out -o $out/ruftia_core_magic.spice
-if {![file exists $out/ruftia_core_magic.spice]} {
+file delete -force $out/${cell}_magic.spice
+ext2spice -p $out -o $out/${cell}_magic.spice
+if {![file exists $out/${cell}_magic.spice]} {
     puts stderr "ext2spice wrote no netlist"
     exit 1
 }
@@ -36,17 +37,22 @@ proc node {layer x y} {
 
 units microns
 select top cell
-select clear
-select area dnwell
-set well [select bbox]
-set length [expr {[lindex $well 2] - [lindex $well 0]}]
-set width [expr {[lindex $well 3] - [lindex $well 1]}]
-set inside [expr {[lindex $well 0] + 3.0}]
-set isolated [node psd $inside [expr {([lindex $well 1] + [lindex $well 3]) / 2.0}]]
-set buried [node dnwell [expr {[lindex $well 0] + 0.1}] [lindex $well 1]]
-set substrate [node m1 0.2 0.6]
+set wells {}
+set file [open $out/$cell.wells]
+foreach line [split [read $file] "\n"] {
+    switch [lindex $line 0] {
+        well {
+            lassign $line - tapx tapy left bottom length width
+            lappend wells [list [node psd,psc $tapx $tapy] [node dnwell [expr {$left + 0.1}] [expr {$bottom + 0.1}]] $length $width]
+        }
+        substrate {
+            set substrate [node [lindex $line 1] [lindex $line 2] [lindex $line 3]]
+        }
+    }
+}
+close $file
 
-set file [open $out/ruftia_core_magic.spice]
+set file [open $out/${cell}_magic.spice]
 set lines [split [read $file] "\n"]
 close $file
 
@@ -70,11 +76,16 @@ foreach line $lines {
         continue
     }
     if {$line eq ".ends"} {
-        lappend kept "XDW $isolated $buried $substrate isolbox l=${length}u w=${width}u"
+        set index 0
+        foreach well $wells {
+            lassign $well isolated buried length width
+            lappend kept "XDW$index $isolated $buried $substrate isolbox l=${length}u w=${width}u"
+            incr index
+        }
     }
-    lappend kept [string map {ruftia_core_flat ruftia_core} $line]
+    lappend kept [string map [list ${cell}_flat $cell] $line]
 }
-set file [open $out/ruftia_core.spice w]
+set file [open $out/$cell.spice w]
 puts $file [join $kept "\n"]
 close $file
 quit -noprompt

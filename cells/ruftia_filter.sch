@@ -1,0 +1,38 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=vb_p}
+C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=vb_pc}
+C {devices/ipin.sym} -300 -140 0 0 {name=p4 lab=vb_n}
+C {devices/opin.sym} -300 -120 0 0 {name=p5 lab=local_p}
+C {devices/opin.sym} -300 -100 0 0 {name=p6 lab=local_pc}
+C {devices/opin.sym} -300 -60 0 0 {name=p8 lab=local_n}
+C {devices/iopin.sym} -300 -40 0 0 {name=p9 lab=vdda}
+C {devices/iopin.sym} -300 -20 0 0 {name=p10 lab=vssa}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP model=rppd w=0.5u l=123u b=0 m=1 body=vdda spiceprefix=X}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=vb_p}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=local_p}
+T {64 kohm, large against the generator so that the line settles, and its noise above the corner falls with 1/sqrt(r)} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CP1 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=local_p}
+C {devices/lab_pin.sym} 300 30 0 1 {name=l4 lab=vdda}
+T {2.5 pf to the channel's own vdda, corner near 1 mhz} 360 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RPC model=rppd w=0.5u l=96u b=0 m=1 body=vdda spiceprefix=X}
+C {devices/lab_pin.sym} 0 770 0 1 {name=l11 lab=vb_pc}
+C {devices/lab_pin.sym} 0 830 0 1 {name=l12 lab=local_pc}
+T {50 kohm, keeps the swing that m3 puts on its gate off the shared line} 60 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CPC model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 770 0 1 {name=l13 lab=local_pc}
+C {devices/lab_pin.sym} 300 830 0 1 {name=l14 lab=vdda}
+T {3 pf to vdda, corner near 1 mhz, large against the gate-drain capacitance of m3 so that the gate follows vdda} 360 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RN model=rppd w=0.5u l=77u b=0 m=1 body=vssa spiceprefix=X}
+C {devices/lab_pin.sym} 0 1170 0 1 {name=l19 lab=vb_n}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=l20 lab=local_n}
+T {40 kohm} 60 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=CN model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1170 0 1 {name=l21 lab=local_n}
+C {devices/lab_pin.sym} 300 1230 0 1 {name=l22 lab=vssa}
+T {0.5 pf to vssa} 360 1190 0 0 0.2 0.2 {}
