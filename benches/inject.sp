@@ -1,5 +1,4 @@
 ruftia injected charge on the test bus against cinj x vstep x transimpedance
-.include $ROOT/spice/ruftia_core.spice
 .include $ROOT/spice/ruftia_channel.spice
 .include $ROOT/spice/ruftia.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -42,6 +41,9 @@ cload out 0 2p
 rbus tbus 0 1meg
 cbus tbus 0 5p
 
+* cinj from the kit's model of the drawn size at this corner, since the extracted channel renames its devices
+xcinj_model 0 0 cap_cmim w=1.77u l=1.78u
+
 .control
 set num_threads=1
 save v(tbus) i(vsense) v(xdut.xchannel.xinject.bot)
@@ -61,7 +63,7 @@ meas tran cs integ cal_sin from=3u to=6.5u
 let tz_bus = sqrt(bc^2 + bs^2)/sqrt(cc^2 + cs^2)
 
 * the injector's capacitance from the kit's model of its drawn size at this corner
-let cinj = @c.xdut.xchannel.xinject.xcinj.c1[capacitance]
+let cinj = @c.xcinj_model.c1[capacitance]
 
 meas tran base avg v(tbus) from=7.3u to=7.5u
 meas tran area integ v(tbus) from=7.5u to=7.7u

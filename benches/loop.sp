@@ -1,6 +1,6 @@
 ruftia loop gain, broken between fo and fb by double injection
-.include $ROOT/spice/ruftia_core.spice
 .include $ROOT/spice/ruftia_channel.spice
+.include $ROOT/build/spice/ruftia_bias.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param busmode=0 vinject=1 iinject=0
 

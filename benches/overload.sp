@@ -1,5 +1,4 @@
 ruftia recovery from an input ten times full scale
-.include $ROOT/spice/ruftia_core.spice
 .include $ROOT/spice/ruftia_channel.spice
 .include $ROOT/spice/ruftia.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -1,5 +1,4 @@
 ruftia tester sequence with the controller: power-down, wake and inject, two injections, reset, echo
-.include $ROOT/spice/ruftia_core.spice
 .include $ROOT/spice/ruftia_channel.spice
 .include $ROOT/spice/ruftia.spice
 .include $ROOT/benches/ctrl_io.sp
@@ -40,6 +39,9 @@ cload out 0 2p
 rbus tbus 0 1meg
 cbus tbus 0 5p
 
+* cinj from the kit's model of the drawn size at this corner, since the extracted channel renames its devices
+xcinj_model 0 0 cap_cmim w=1.77u l=1.78u
+
 .control
 set num_threads=1
 save v(out) v(tbus) v(in) v(xdut.fo) v(cmut_dc) i(vsense) i(vdda) v(xdut.xchannel.xinject.bot) v(xdut.xchannel.xinject.top)
@@ -66,7 +68,7 @@ meas tran cs integ cal_sin from=10.5u to=14u
 let tz_bus = sqrt(bc^2 + bs^2)/sqrt(cc^2 + cs^2)
 
 * the injector's capacitance from the kit's model of its drawn size at this corner
-let cinj = @c.xdut.xchannel.xinject.xcinj.c1[capacitance]
+let cinj = @c.xcinj_model.c1[capacitance]
 
 * injected areas on tbus, 200 ns against the 200 ns before each step
 meas tran base1 avg v(tbus) from=14.41u to=14.61u

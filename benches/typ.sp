@@ -1,5 +1,4 @@
 ruftia whole channel with its controller, echo burst at typical
-.include $ROOT/spice/ruftia_core.spice
 .include $ROOT/spice/ruftia_channel.spice
 .include $ROOT/spice/ruftia.spice
 .include $ROOT/benches/ctrl_io.sp

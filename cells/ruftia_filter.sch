@@ -15,12 +15,12 @@ C {devices/iopin.sym} -300 -20 0 0 {name=p10 lab=vssa}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP model=rppd w=0.5u l=123u b=0 m=1 body=vdda spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=vb_p}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=local_p}
-T {64 kohm, large against the generator so that the line settles, and its noise above the corner falls with 1/sqrt(r)} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CP1 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+T {64 kohm over an n-well on vdda, large against the generator so that the line settles, and its noise above the corner falls with 1/sqrt(r)} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CP1 model=cap_cmim w=34u l=49u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=local_p}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l4 lab=vdda}
-T {2.5 pf to the channel's own vdda, corner near 1 mhz} 360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RPC model=rppd w=0.5u l=96u b=0 m=1 body=vdda spiceprefix=X}
+T {2.5 pf to the channel's own vdda, corner near 1 mhz; beside the core, so that the filtered line is short} 360 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RPC model=rppd w=0.5u l=96u b=0 m=1 body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l11 lab=vb_pc}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l12 lab=local_pc}
 T {50 kohm, keeps the swing that m3 puts on its gate off the shared line} 60 790 0 0 0.2 0.2 {}

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CINJ model=cap_cmim w=1.775e-6 l=1.775e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CINJ model=cap_cmim w=1.77e-6 l=1.78e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=top}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=bot}
-T {1.775 x 1.775 um: 4.73 fF area plus 0.28 fF sidewall, 5.01 fF at typical} 60 -20 0 0 0.2 0.2 {}
+T {1.77 x 1.78 um: 4.73 fF area plus 0.28 fF sidewall, 5.01 fF at typical; 1.775 um is off the grid of the generator} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MS l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l3 lab=in}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l4 lab=connect}

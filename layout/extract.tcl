@@ -70,10 +70,38 @@ foreach line $lines {
 # Magic puts each rppd body on a net of its own that only capacitors reach. The kit's rppd model
 # already holds the body capacitance, so those capacitors are dropped, which also keeps ngspice's
 # operating point from a floating node.
+# Magic gives the topmetal1 square over each cap_cmim a fringe of 65.859 aF/um onto the metal5 margin
+# of its own bottom plate, while the kit's model already holds that plate's whole edge in its
+# perimeter term, so this fringe is taken off the capacitor between the two plates. Where Magic's
+# figure is smaller than what is taken off, it counted that part only in part and is kept.
+# Magic also counts that square as area capacitance to the substrate, 5.649 aF/um2, though both
+# plates lie between it and the substrate, so that is taken off the top plate's capacitor to vssa.
+set fringe [dict create]
+foreach line $lines {
+    if {[string index $line 0] eq "X" && [lsearch -exact $line cap_cmim] >= 0} {
+        regexp {l=([0-9.]+)u} $line -> length
+        regexp {w=([0-9.]+)u} $line -> width
+        set pair [lsort [lrange $line 1 2]]
+        set value [expr {65.859e-3 * 2 * ($length + $width - 0.28)}]
+        dict set fringe $pair [expr {[dict exists $fringe $pair] ? [dict get $fringe $pair] + $value : $value}]
+        set pair [lsort [list [lindex $line 1] $substrate]]
+        if {[lindex $pair 0] ne [lindex $pair 1]} {
+            set value [expr {5.649e-3 * ($length - 0.14) * ($width - 0.14)}]
+            dict set fringe $pair [expr {[dict exists $fringe $pair] ? [dict get $fringe $pair] + $value : $value}]
+        }
+    }
+}
+
 set kept {}
 foreach line $lines {
     if {[string index $line 0] eq "C" && ([lsearch -exact $reached [lindex $line 1]] < 0 || [lsearch -exact $reached [lindex $line 2]] < 0)} {
         continue
+    }
+    set pair [lsort [lrange $line 1 2]]
+    if {[string index $line 0] eq "C" && [dict exists $fringe $pair] && [regexp {^([0-9.eE+-]+)f$} [lindex $line 3] -> value]
+            && $value >= 0.95 * [dict get $fringe $pair]} {
+        set line [lreplace $line 3 3 [format %.5gf [expr {max(0.0, $value - [dict get $fringe $pair])}]]]
+        dict unset fringe $pair
     }
     if {$line eq ".ends"} {
         set index 0

@@ -9,6 +9,7 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 set top ruftia_core
+set width 105
 set height 126
 set barline 124.14
 cellname create $top
@@ -177,13 +178,17 @@ rect m3 [expr {$gx - 0.2}] $pdb [expr {$gx + 0.2}] 26.9
 stack $gx 26.9 2 3
 rect m2 [expr {$gx - 0.2}] 26.7 98.2 27.1
 
-# vb_pc and vb_p, fo, vb_n and pd_b as columns to the top edge
-foreach {name y} [list vb_pc $vbpc vb_p $vbp] dev [list $m3 $m4] column {92.3 90.3} {
-    set gx [gate $dev 39]
-    stack $gx $y 1 2
-    rect m2 [expr {$gx - 0.2}] [expr {$y - 0.2}] [expr {$column + 0.2}] [expr {$y + 0.2}]
-}
-foreach {name x y} {fo 88.3 9.5 vb_p 90.3 58.76 vb_pc 92.3 39.26 vb_n 96.0 25.9 pd_b 98.0 26.9} {
+# vb_p leaves on the right edge, short, since its line is filtered beside the core and every fF to
+# vssa on the filtered side moves the gate of m4 against vdda; vb_pc, fo, vb_n and pd_b rise to the top
+set gx [gate $m4 39]
+stack $gx $vbp 1 2
+rect m2 [expr {$gx - 0.2}] [expr {$vbp - 0.2}] $width [expr {$vbp + 0.2}]
+pin vb_p m2 [expr {$width - 0.4}] [expr {$vbp - 0.2}] $width [expr {$vbp + 0.2}]
+rect m1 72.9 [expr {$vbp - 0.35}] 104.4 [expr {$vbp + 0.35}] ;# vdda under it from the well ring, not the substrate
+set gx [gate $m3 39]
+stack $gx $vbpc 1 2
+rect m2 [expr {$gx - 0.2}] [expr {$vbpc - 0.2}] 92.5 [expr {$vbpc + 0.2}]
+foreach {name x y} {fo 88.3 9.5 vb_pc 92.3 39.26 vb_n 96.0 25.9 pd_b 98.0 26.9} {
     stack $x $y 2 3
     rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $height
     pin $name m3 [expr {$x - 0.2}] [expr {$height - 0.4}] [expr {$x + 0.2}] $height
@@ -335,7 +340,7 @@ foreach x {41 52} {
     stack $x 125.45 3 4
 }
 stack 102 125.45 3 4
-pin vdda m4 0 124.9 105 $height
+pin vdda m4 0 124.9 $width $height
 
 gds write $out/ruftia_core.gds
 quit -noprompt

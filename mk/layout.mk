@@ -39,3 +39,6 @@ layout-plot: doc/plots/core_layout.png
 
 doc/plots/core_layout.png: $(LAYOUT_DIR)/ruftia_core.gds scripts/core_layout_png.py
 	$(KLAYOUT_PYTHON) scripts/core_layout_png.py $< $@
+
+# the channel is drawn from the blocks' own GDS
+$(LAYOUT_DIR)/ruftia_channel.gds: $(foreach block,core inject outsw level,$(LAYOUT_DIR)/ruftia_$(block).gds)

@@ -2,7 +2,6 @@ ruftia model parameters: injector capacitance and plate swing, then power-down
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELL@
-.include @ROOT@/spice/ruftia_channel.spice
 .include @ROOT@/spice/ruftia.spice
 .option method=gear
 
@@ -33,13 +32,16 @@ cload out 0 2p
 rbus tbus 0 1meg
 cbus tbus 0 5p
 
+* cinj from the kit's model of the drawn size at this corner, since the extracted channel renames its devices
+xcinj_model 0 0 cap_cmim w=1.77u l=1.78u
+
 .control
 set num_threads=1
 save out v(xdut.xchannel.xinject.bot)
 tran 0.5n 2u 0 2n
 
 * the kit's model of the drawn capacitor at this corner
-let cinj_ff = 1e15*@c.xdut.xchannel.xinject.xcinj.c1[capacitance]
+let cinj_ff = 1e15*@c.xcinj_model.c1[capacitance]
 meas tran low avg v(xdut.xchannel.xinject.bot) from=100n to=200n
 meas tran high avg v(xdut.xchannel.xinject.bot) from=300n to=400n
 meas tran out_down_v avg v(out) from=1.9u to=2u

@@ -2,7 +2,6 @@ ruftia model parameters: rest, transimpedance and noise of the closed channel
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELL@
-.include @ROOT@/spice/ruftia_channel.spice
 .include @ROOT@/spice/ruftia.spice
 
 vdda vdda 0 {vdd}

@@ -1,4 +1,4 @@
-ruftia model parameters: core loop broken between fo and fb
+ruftia model parameters: channel loop broken between fo and fb
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELL@
@@ -8,16 +8,12 @@ vddd vddd 0 {vddd}
 iref vdda iref 10u
 rref vdda iref 10meg
 
-* shifter output levels: powered up, out gate closed, bus and injector idle
-vpd pd_h 0 0
-vpdb pd_hb 0 {vdd}
-voe oe_h 0 {vdd}
-voeb oe_hb 0 0
-vte te_h 0 0
-vteb te_hb 0 {vdd}
-vinj inj_h 0 0
-vinjb inj_hb 0 {vdd}
-vstep step_h 0 0
+* powered up, out gate closed, bus and injector idle
+vpd pd 0 0
+voe oe 0 {vddd}
+vte te 0 0
+vinj inj 0 0
+vstep step 0 0
 
 iin 0 in dc 0 ac 1
 ccmut in 0 100f
@@ -26,10 +22,7 @@ cblock cmut_dc 0 100n
 cpad in 0 1.5p
 
 xbias iref vb_p vb_pc vb_n vdda 0 ruftia_bias
-xfilter vb_p vb_pc vb_n local_p local_pc local_n vdda 0 ruftia_filter
-xcore in fo fb local_p local_pc local_n pd_h pd_hb vdda 0 ruftia_core
-xinject in inj_h inj_hb step_h vdda 0 ruftia_inject
-xoutsw fo out tbus oe_h oe_hb te_h te_hb vdda 0 ruftia_outsw
+xchannel in out tbus fo fb vb_p vb_pc vb_n pd oe te inj step vddd vdda 0 ruftia_channel
 
 * fb follows fo at dc through 1 GH and sits on 1 F, so it is held at ac ground with no amplifier in the loop;
 * vhold reads the current that the network delivers into fb

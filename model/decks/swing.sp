@@ -2,7 +2,6 @@ ruftia model parameters: output swing of the follower under a large input curren
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELL@
-.include @ROOT@/spice/ruftia_channel.spice
 .include @ROOT@/spice/ruftia.spice
 
 vdda vdda 0 {vdd}
