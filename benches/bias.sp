@@ -25,6 +25,12 @@ cfb fo in 72f
 cin in 0 2p
 cfo fo 0 2p
 
+* a copy of the start-up pull-down at the block's own terminal voltages, since an extracted
+* netlist renumbers the block's devices
+ecopys copy_s 0 vb_p 0 1
+ecopyg copy_g 0 xbias.ready 0 1
+xcopy 0 copy_g copy_s vdda_bias sg13_hv_pmos w=10u l=1u ng=1 m=1
+
 .option method=gear reltol=1e-4
 
 .control
@@ -43,7 +49,7 @@ echo "v3_v = $&v3_v"
 echo "i_bias_ma = $&i_bias_ma"
 
 * start-up pull-down and every line at the operating point
-let pulldown_na = 1e9*abs(@n.xbias.xmstp.nsg13_hv_pmos[ids])
+let pulldown_na = 1e9*abs(@n.xcopy.nsg13_hv_pmos[ids])
 echo "pulldown_na = $&pulldown_na"
 set oplines = ( )
 foreach line vb_p vb_pc vb_n

@@ -150,18 +150,6 @@ C {sg13g2_pr/cap_cmim.sym} 4200 1200 0 0 {name=CNK model=cap_cmim w=44.7u l=44.7
 C {devices/lab_pin.sym} 4200 1170 0 1 {name=l93 lab=vb_n}
 C {devices/lab_pin.sym} 4200 1230 0 1 {name=l94 lab=vssa}
 T {3 pf} 4260 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 1600 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 1570 0 1 {name=l95 lab=iref}
-C {devices/lab_pin.sym} 4200 1630 0 1 {name=l96 lab=vssa}
-T {wiring of the reference gates} 4260 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 1800 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 1770 0 1 {name=l97 lab=vbp0}
-C {devices/lab_pin.sym} 4200 1830 0 1 {name=l98 lab=vssa}
-T {wiring of vbp0} 4260 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 2000 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 1970 0 1 {name=l99 lab=vbs0}
-C {devices/lab_pin.sym} 4200 2030 0 1 {name=l100 lab=vssa}
-T {wiring of vbs0} 4260 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -800 0 0 {name=MSTS l=0.6u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5620 -830 0 1 {name=l101 lab=vdda}
 C {devices/lab_pin.sym} 5580 -800 0 0 {name=l102 lab=vb_p}
@@ -184,7 +172,3 @@ C {devices/lab_pin.sym} 5580 -200 0 0 {name=l112 lab=ready}
 C {devices/lab_pin.sym} 5620 -170 0 1 {name=l113 lab=vssa}
 C {devices/lab_pin.sym} 5620 -200 0 1 {name=l114 lab=vdda}
 T {up to 0.6 ma out of the 80 pf while ready is low, vsg below -0.7 v once settled} 5660 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 2200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 2170 0 1 {name=l115 lab=ready}
-C {devices/lab_pin.sym} 4200 2230 0 1 {name=l116 lab=vssa}
-T {wiring of ready} 4260 2190 0 0 0.2 0.2 {}

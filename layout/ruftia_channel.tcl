@@ -148,12 +148,15 @@ foreach {x y} {114.3 134.0 118.0 135.0} {
 }
 
 # fb and fo to the top edge, fo also into the output switch
-stack 22.3 127.2 2 3
-rect m3 22.1 126 22.5 127.2
-rect m2 22.1 127.0 148.7 127.4
-stack 148.5 127.2 2 3
-rect m3 148.3 127.2 148.7 $height
-pin fb m3 148.3 [expr {$height - 0.4}] 148.7 $height
+# fb rises on the free left side and crosses above the filters, clear of fo, the bias lines and the
+# filtered lines, since a fF to a node that follows the amplifier's output carries its swing into the
+# held fb of the loop and model benches, which break the loop at these two pins
+rect m3 22.1 126 22.5 190.2
+stack 22.3 190 2 3
+rect m2 22.1 189.8 98.2 190.2
+stack 98 190 2 3
+rect m3 97.8 190 98.2 $height
+pin fb m3 97.8 [expr {$height - 0.4}] 98.2 $height
 rect m3 110.1 126 110.5 180
 stack 110.3 180 2 3
 rect m2 110.1 179.8 145.7 180.2

@@ -7,7 +7,12 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/ruftia_*.tcl)))
 ISOLATED_CELLS := $(filter ruftia_core ruftia_outsw ruftia_channel,$(LAYOUT_CELLS))
 
-.PHONY: layout lvs-core layout-plot
+.PHONY: layout lvs-core lvs-blocks layout-plot
+
+# schematics of the blocks that hold an isolated well, for the kit's LVS deck
+CHANNEL_SCHEMATICS := spice/ruftia_channel.spice spice/ruftia_core.spice \
+	$(foreach cell,amp follower feedback filter inject outsw level,build/spice/ruftia_$(cell).spice) \
+	$(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # the drawn blocks and their own extractions are part of every build, since signoff run reads both
 all: layout
@@ -29,16 +34,23 @@ $(LAYOUT_DIR)/%.spice: $(LAYOUT_DIR)/%.gds layout/extract.tcl
 lvs-core: netlists layout
 	python3 layout/deck_lvs.py
 
-# the channel's benches on the extracted core; they simulate it once signoff/ruftia.toml gives the core its layout
-extract: netlists layout
-	signoff run signoff/ruftia_core.toml
+# signoff's LVS cannot read an isolbox, so the kit's deck runs on every block that holds one
+lvs-blocks: netlists layout
 	python3 layout/deck_lvs.py
+	python3 layout/deck_lvs.py ruftia_outsw build/spice/ruftia_outsw.spice
+	python3 layout/deck_lvs.py ruftia_channel $(CHANNEL_SCHEMATICS)
+
+# the drawn blocks' own configurations, the kit deck where signoff cannot read the isolbox, and the
+# macro's small-signal benches on the extracted channel
+extract: netlists layout
+	@for config in core channel bias inject outsw level; do signoff run signoff/ruftia_$$config.toml || exit 1; done
+	$(MAKE) lvs-blocks
 	signoff sim $(CONFIG) ac loop noise --samples 0 --out build/signoff/extracted
 
-layout-plot: doc/plots/core_layout.png
+layout-plot: doc/plots/core_layout.png doc/plots/channel_layout.png
 
-doc/plots/core_layout.png: $(LAYOUT_DIR)/ruftia_core.gds scripts/core_layout_png.py
-	$(KLAYOUT_PYTHON) scripts/core_layout_png.py $< $@
+doc/plots/%_layout.png: $(LAYOUT_DIR)/ruftia_%.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 # the channel is drawn from the blocks' own GDS
 $(LAYOUT_DIR)/ruftia_channel.gds: $(foreach block,core inject outsw level,$(LAYOUT_DIR)/ruftia_$(block).gds)

@@ -1,4 +1,4 @@
-"""Render the drawn core to a PNG with the kit's layer colours."""
+"""Render a drawn block to a PNG with the kit's layer colours, 1000 pixels along its longer side."""
 
 import os
 import sys
@@ -8,7 +8,7 @@ import pya
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 
-def render(gds, png, width=1000, height=900):
+def render(gds, png, longest=1000):
     view = pya.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -17,10 +17,12 @@ def render(gds, png, width=1000, height=900):
     view.load_layer_props(PROPERTIES)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, width, height)
+    box = view.active_cellview().cell.bbox()
+    scale = longest / max(box.width(), box.height())
+    view.save_image(png, max(1, round(box.width() * scale)), max(1, round(box.height() * scale)))
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: core_layout_png.py LAYOUT.gds OUT.png")
+        sys.exit("usage: layout_png.py LAYOUT.gds OUT.png")
     render(*sys.argv[1:])
