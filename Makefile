@@ -33,7 +33,8 @@ testmode: all
 corners: all
 	signoff sim $(CONFIG) $(BENCHES) --samples 0 --out build/signoff/corners
 
-# each binding row at its worst corner, 20 fixed-seed samples
+# each binding row at its worst corner, 20 fixed-seed samples, and the bias generator's start-up path at
+# the corner where it lets go closest to the settled line
 MISMATCH := ac:ff_cold ac:ff_hot loop:ss_hot noise:ss_hot thd:ff_hot thd:ss_cold inject:ss_cold startup:tt startup:ss_cold testmode:ff_cold typ:tt
 
 mismatch: all
@@ -41,15 +42,22 @@ mismatch: all
 	  bench=$${run%%:*}; corner=$${run##*:}; \
 	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 20 --out build/signoff/mismatch/$$bench-$$corner || exit 1; \
 	done
+	@for corner in ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/ruftia_bias.toml bias --corner $$corner --samples 20 --out build/signoff/mismatch/bias-$$corner || exit 1; \
+	done
 
-# crossings of the ranges that no corner holds: each block's shortest bench, and thd for the headroom
+# crossings of the ranges that no corner holds: each block's shortest bench in its own configuration,
+# and the macro's ac, loop and thd for the headroom
 CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85
-BLOCK_BENCHES := level outsw inject_block bias ac loop thd
+BLOCK_BENCHES := ruftia_level:level ruftia_outsw:outsw ruftia_inject:inject_block ruftia_bias:bias ruftia:ac ruftia:loop ruftia:thd
 
 crossings: all
 	@for run in $(CROSSINGS); do \
 	  corner=$${run%%:*}; at=$${run##*:}; \
-	  signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $$corner --at $$at --out build/signoff/crossings/$$corner-$$at || exit 1; \
+	  for block in $(BLOCK_BENCHES); do \
+	    config=$${block%%:*}; bench=$${block##*:}; \
+	    signoff sim signoff/$$config.toml $$bench --corner $$corner --at $$at --out build/signoff/crossings/$$corner-$$at/$$bench || exit 1; \
+	  done; \
 	done
 
 width: all

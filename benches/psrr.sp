@@ -39,11 +39,18 @@ meas ac g1meg find gain at=1e6
 meas ac g5meg find gain at=5e6
 meas ac g15meg find gain at=15e6
 meas ac gmax max gain
+* the sweep has no point at 5 MHz, so the worst point up to it includes the value found there
+meas ac gmax5 max gain from=100e3 to=5e6
+let gup5 = gmax5
+if g5meg > gmax5
+  let gup5 = g5meg
+end
 let psrr_100k_db = -20*log10(g100k)
 let psrr_1meg_db = -20*log10(g1meg)
 let psrr_5meg_db = -20*log10(g5meg)
 let psrr_15meg_db = -20*log10(g15meg)
 let psrr_worst_db = -20*log10(gmax)
+let psrr_to5meg_db = -20*log10(gup5)
 set wr_singlescale
 wrdata psrr.data gain
 echo "psrr_100k_db = $&psrr_100k_db"
@@ -51,5 +58,6 @@ echo "psrr_1meg_db = $&psrr_1meg_db"
 echo "psrr_5meg_db = $&psrr_5meg_db"
 echo "psrr_15meg_db = $&psrr_15meg_db"
 echo "psrr_worst_db = $&psrr_worst_db"
+echo "psrr_to5meg_db = $&psrr_to5meg_db"
 .endc
 .end

@@ -155,13 +155,13 @@ C {devices/lab_pin.sym} 5620 -830 0 1 {name=l101 lab=vdda}
 C {devices/lab_pin.sym} 5580 -800 0 0 {name=l102 lab=vb_p}
 C {devices/lab_pin.sym} 5620 -770 0 1 {name=l103 lab=ready}
 C {devices/lab_pin.sym} 5620 -800 0 1 {name=l104 lab=vdda}
-T {m4p at 1/30 on the filtered line, outruns mstk 30 to 90 mv above the settled vb_p} 5660 -810 0 0 0.2 0.2 {}
+T {m4p at 1/37.5 on the filtered line; at the settled vb_p it can give 1.18 to 1.26 times mstk, so the pull-down lets go close to the settled line} 5660 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5600 -600 0 0 {name=MSTK l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5620 -630 0 1 {name=l105 lab=ready}
 C {devices/lab_pin.sym} 5580 -600 0 0 {name=l106 lab=iref}
 C {devices/lab_pin.sym} 5620 -570 0 1 {name=l107 lab=sstk}
 C {devices/lab_pin.sym} 5620 -600 0 1 {name=l108 lab=vssa}
-T {one reference unit, 3.3 ua, two thirds of what msts gives at the settled vb_p} 5660 -610 0 0 0.2 0.2 {}
+T {one reference unit, 3.6 ua} 5660 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5600 -400 0 0 {name=RSTK w=1u l=173.1u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5600 -430 0 1 {name=l109 lab=sstk}
 C {devices/lab_pin.sym} 5600 -370 0 1 {name=l110 lab=vssa}

@@ -3,24 +3,23 @@ RUFTIA datasheet
 
 RUFTIA is a receive transimpedance amplifier for one CMUT element, with a production test mode and a tester-word controller, on IHP SG13G2.
 The amplifier is a cascode common-source stage with a PMOS cascode load, a source follower in an isolated p-well and a feedback network of 100 kOhm (rppd) in parallel with 72 fF (cap_cmim).
-A 340 fF capacitor on the high-impedance node sets the loop's crossover near 75 MHz at typical (62 to 78 MHz over the corners, extracted core, ``make curves``).
+A 340 fF capacitor on the high-impedance node sets the loop's crossover near 72 MHz at typical (60 to 76 MHz over the corners in normal mode, channel and bias extracted, ``make curves``).
 The input device (240 um by 0.45 um at 1.2 mA) sits at the minimum of the input-referred current noise at 5 MHz against its width, where its own noise term stays well below that of the feedback resistor.
 
 .. image:: plots/width.png
 
-The core (amplifier, follower and feedback network) is drawn, and every figure of the channel in this datasheet comes from benches that simulate its extraction unless a column says schematic.
-The bias generator, injector, output switch and level shifters are simulated from their schematics.
+Every block is drawn. The channel (core, local bias filters, injector, output switch, inverter and five level shifters) and the bias generator are simulated from their extractions, and every figure in this datasheet comes from those unless a column says schematic.
 The specification's rows and the project's own rows, with their limits, are in the results table of the README.
 
 .. code-block:: text
 
                          vdda                                           vddd
                           |                                              |
-   iref 10 uA --> [ruftia_bias] --vb_p vb_pc vb_nc vb_n---+         [ruftia_ctrl] <-- clk rst_n sdi sen
-                                                          |           | pd oe te inj step, eight channels
-                                                          v           v through [ruftia_level] to vdda
+   iref 10 uA --> [ruftia_bias] --vb_p vb_pc vb_n--> [ruftia_filter]   [ruftia_ctrl] <-- clk rst_n sdi sen
+                                                    RC on each line   | pd oe te inj step, eight channels
+                                                          |           v through [ruftia_level] to vdda
    in --+--> [ruftia_amp] --v2--> [ruftia_follower] --fo--+--> [ruftia_outsw] --> out
-        |                                                 |          `--2 kOhm--> tbus
+        |    own vb_nc            drain cascode           |          `--2 kOhm--> tbus
         +---------- [ruftia_feedback] Rf || Cf ------ fb -+
         |
         +--- [ruftia_inject] switch, Cinj, step driver
@@ -70,7 +69,7 @@ Pins
 
 The output's DC level equals the input's, which is the gate-source voltage of the input device at 1.2 mA (0.81 V at typical, 0.72 V at ff_hot and 0.89 V at ss_cold), and a 1 Vpp signal swings 0.5 V either side of it.
 The levels of in, out and tbus above are the midpoint and the extremes of a 1 Vpp output in ``thd`` at the five corners and at the crossings of ``make crossings``.
-The reference current may rise together with vdda or after it. A start-up path in the bias generator pulls the vb_p filter to its level, and the bias lines settle within 1.7 us of the later of the two at ss_cold and within 1.81 us at ss, 85 C with wcs passives (``bias``, at the corners and in ``make crossings``).
+The reference current may rise together with vdda or after it. A start-up path in the bias generator pulls the vb_p filter to its level, and the bias lines settle within 1.85 us of the later of the two at ss_cold (1.87 us over 20 mismatch samples) and within 1.99 us at ss, 85 C with wcs passives, with one channel's local filters as the load (``bias`` in ``signoff/ruftia_bias.toml``, at the corners, in ``make mismatch`` and in ``make crossings``).
 
 Operating conditions
 --------------------
@@ -105,9 +104,9 @@ Operation
 
 In normal mode (pd low, oe high, te and inj low) the channel amplifies the element's current with a transimpedance of about 100 kOhm and drives out.
 With pd high the input branch and the follower are switched off, the level shifters and the bias generator stay on, and the controller opens the output and bus gates.
-The bias lines are never switched, so a channel settles within 5 us of its release.
+The bias lines are never switched. Each channel filters vb_p, vb_pc and vb_n again where they enter, and makes its own cascode gate (vb_nc) from a 1/100 copy of M4's current behind the power-down switch, so that gate goes down and comes back with its channel. A channel settles within 5 us of its release.
 
-In test mode te routes fo to tbus through 2 kOhm and a transmission gate, and inj connects the 5.0 fF injection capacitor (1.775 um square, area and sidewall) to in.
+In test mode te routes fo to tbus through 2 kOhm and a transmission gate, and inj connects the 5.0 fF injection capacitor (1.77 by 1.78 um, area and sidewall) to in.
 A rising step then drives its bottom plate from 0 to vdda, which puts 13.6 to 19.7 fC into the input.
 The pulse on tbus has an area of Cinj times vdda times the transimpedance.
 While inj is low the top plate of the injection capacitor is tied to vssa, and its step driver is held low.
@@ -207,7 +206,7 @@ Note that a word may select a powered-down channel for injection. Its injector s
 Electrical characteristics
 --------------------------
 
-The table is written by ``make characteristics``, which runs the benches ``ac``, ``loop``, ``noise``, ``thd``, ``inject``, ``startup``, ``psrr`` and ``overload`` at the five corners twice, once with every block from its schematic (``signoff sim --schematic``) and once with the core extracted, and which also draws the curves below.
+The table is written by ``make characteristics``, which runs the benches ``ac``, ``loop``, ``noise``, ``thd``, ``inject``, ``startup``, ``psrr`` and ``overload`` at the five corners twice, once with every block from its schematic (``signoff sim --schematic``) and once with the channel and the bias generator extracted, and which also draws the curves below.
 The worst corner is the lowest or highest value over the five corners, whichever is worse, and both ends for the transimpedance.
 
 .. include:: characteristics.rst
@@ -226,7 +225,7 @@ Noise
 
 .. image:: plots/noise.png
 
-The input-referred current noise stays between 0.40 and 0.55 pA/rtHz up to a few MHz, close to the feedback resistor's own 0.41 to 0.47 pA/rtHz over the corners, and rises above 10 MHz, where the input device's voltage noise across the total input capacitance takes over.
+The input-referred current noise stays between 0.42 and 0.55 pA/rtHz up to a few MHz, close to the feedback resistor's own 0.41 to 0.47 pA/rtHz over the corners, and rises above 10 MHz, where the input device's voltage noise across the total input capacitance takes over.
 ngspice gives no noise in a transient, so every noise figure here is from .noise.
 
 Injected pulse
@@ -242,7 +241,7 @@ Start-up
 
 .. image:: plots/startup.png
 
-vdda ramps from 0 over 1 us with the reference current present, pd is held high from 10 us to 14 us, and out settles within 10 mV in under 0.8 us after either event.
+vdda ramps from 0 over 1 us with the reference current present, pd is held high from 10 us to 14 us, and out settles within 10 mV in under 1.3 us after either event, the latest at ss_cold with the reference rising together with vdda.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -250,14 +249,16 @@ Supply rejection
 .. image:: plots/psrr.png
 
 The rejection is the ratio of a small signal on vdda to the signal it causes at out, with the reference current from a quiet source and the input open at AC.
-It falls from 42 to 47 dB at 100 kHz to 22 to 25 dB at 15 MHz over the corners, so ripple on a shared vdda inside the receive band must be filtered ahead of the macro.
-No limit applies to this characteristic.
+On the extracted channel it stays at 41.6 dB or more up to 1 MHz, is 36.0 to 39.2 dB at 5 MHz and 26.5 to 29.4 dB at 15 MHz over the corners, the lowest at ss_hot. The schematic gives 40.2 to 44.7 dB at 5 MHz and 29.7 to 32.5 dB at 15 MHz, and most of the difference is wiring capacitance from the local vb_p and vb_pc gate lines to vssa that the extraction counts (see the design failures).
+Three parts of the channel set it: the power-down switch in the source of M4, whose gate follows vdda above 600 kHz so that its on-resistance does not; the follower's drain cascode, whose gate is filtered to vssa; and the local vb_p filter, returned to the channel's own vdda.
+The design aims at 40 dB up to 5 MHz and 30 dB at 15 MHz at every corner (rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz``); the drawn channel does not reach that yet, and both rows stand in ``signoff/pending``.
+Ripple on a shared vdda inside the receive band must be filtered ahead of the macro.
 
 Overload recovery
 ~~~~~~~~~~~~~~~~~
 
-A burst of three periods at 3 MHz with 50 uA peak (ten times the 5 uA that gives 1 Vpp at out) drives out from 0 V to between 2.09 V (ss_cold) and 2.84 V (ff_hot), and in from -0.05 V to 2.07 V.
-Out returns within 10 mV of its level at rest 48 to 137 ns after the burst ends (``overload``, at the five corners).
+A burst of three periods at 3 MHz with 50 uA peak (ten times the 5 uA that gives 1 Vpp at out) drives out from 0 V to between 1.74 V (ss_hot) and 2.41 V (ff_cold), where the follower's drain cascode limits it, and in from -0.17 V to 2.07 V.
+Out returns within 10 mV of its level at rest 96 to 182 ns after the burst ends (``overload``, at the five corners).
 In a probe the pad's ESD diodes clamp in earlier than this bench, which has none.
 No limit applies to this characteristic.
 
@@ -455,18 +456,45 @@ The noise is white at its 5 MHz density, while the transistors' noise rises with
 Layout
 ------
 
-.. image:: plots/core_layout.png
+Every block is drawn by a short Magic script of its own in ``layout/``, with the kit's device generators, and ``make layout`` draws and extracts them.
 
-The core (amplifier, follower and feedback network) is drawn by ``layout/ruftia_core.tcl`` with the kit's Magic device generators and measures 88 um by 81.6 um.
-M1 sits beside the ``in`` pin in its own substrate ring, with a tied-off finger at each end.
-The four Rf bars run beside Cf at the left edge, with ``in`` and ``fb`` about 6 um apart.
-The PMOS group shares one n-well at the top, and the follower sits in its isolated p-well at the lower right.
-Every port is on metal at the edge of the core.
-The picture is made by ``make layout-plot``.
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - What the layout holds
+   * - ruftia_core
+     - 105 by 126 um
+     - M1 beside ``in`` with a tied-off finger at each end, the Rf bars beside Cf, the PMOS group in one n-well under the local cascode-bias capacitor, the follower in its isolated p-well with its drain cascode beside it, and the filters of MPD's gate and of the cascode's gate under their plates
+   * - ruftia_inject
+     - 15.6 by 7.4 um
+     - Cinj over the series switch at the edge that meets ``in``, the step driver at the far end
+   * - ruftia_outsw
+     - 31 by 19 um
+     - The out gate's NMOS in its isolated p-well on out, its PMOS in an n-well on fo, the 2 kOhm bar and the bus gate
+   * - ruftia_level
+     - 17 by 12.4 um
+     - One shifter, placed five times abutted
+   * - ruftia_bias
+     - 372 by 211 um
+     - The reference and mirror units interleaved in common rows with dummies, the replica of the channel's PMOS stack and the start-up path beside vb_p, ten 8 pF plates on vb_p
+   * - ruftia_channel
+     - 150 by 223 um
+     - The core and injector at the bottom with ``in`` on the bottom edge, the vb_p filter beside the core, the vb_pc and vb_n filters above it, the output switch and the shifters at the top with every other port on the top edge
+
+.. image:: plots/channel_layout.png
+
+The channel is 150 um wide, so that eight channels abut at the pitch of a 5 MHz array.
+The bias lines and vddd cross it from side to side on metal4, vssa and vdda on topmetal2 straps 18 and 19 um wide at the bottom and across the core's top, with two narrower pairs higher up joined to them by topmetal1 risers.
+fo and fb are separate pins, 47 um apart on the top edge, and the level above joins them.
+The core is drawn as below, and the pictures are made by ``make layout-plot``.
+
+.. image:: plots/core_layout.png
 
 Limits of use
 -------------
 
 The sg13_hv NMOS devices are rated for 3.3 V across the gate at lengths of 0.6 um and more.
 At vdda of 3.6 V the out-gate NMOS (0.45 um, kept short for its on-resistance) can see up to 3.6 V between gate and source while fo is still low during start-up.
-The bias generator holds 96 pF of cap_cmim, most of it on vb_p, which keeps the vb_p noise under 1.5 nV/rtHz at 5 MHz. It is meant to be shared by eight channels.
+The bias generator holds 91 pF of cap_cmim, most of it on vb_p, which keeps the vb_p noise under 1.5 nV/rtHz at 5 MHz, and every channel adds 6 pF of local filters. It is meant to be shared by eight channels, and its start-up with eight channels' filters on its lines is not shown yet.

@@ -142,11 +142,124 @@ The first cut on transistors was reviewed against the specification with the sam
      - A start-up path pulls the vb_p filter down until a copy of the replica on the filtered line outruns one reference unit, then turns off. The datasheet no longer asks for the reference before vdda.
      - ``startup`` with the reference steady, rising with vdda and rising 1 us late, ``settle_us`` the latest of every event. Rows ``bias_settling``, ``bias_startup_off`` and ``bias_single_state`` from ``bias``.
 
+Review of the drawn channel and the tile
+----------------------------------------
+
+The plan for drawing every block and tiling eight channels under one bias generator was read by one reviewer with no part in it, who worked its cases by hand and checked T1 on the netlists of the time (eight channels with the extracted core on one bare bias trunk, .ac at 3 MHz).
+The drawn channel carries the fixes below. The tile is not built yet, so its rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - M2's gate-drain capacitance puts v2's swing on a shared vb_nc, and every other channel turns it into input current: -43 dB from one aggressor and -26 dB from seven in phase at 3 MHz on a bare trunk.
+     - Serious
+     - A local filter on vb_pc (50 kOhm, 3 pF to vdda), vb_p (64 kOhm, 2.5 pF to vdda) and vb_n (40 kOhm, 0.5 pF to vssa) in every channel. vb_nc leaves the trunk altogether: each channel makes its own cascode bias from M4's current (M4L, M2L, RNL, CNL), because a local RC on a shared vb_nc could not hold both the bias settling and the in-phase budget (``doc/failures.rst``). On eight schematic channels with these values, ideal supplies and no strap resistance, one aggressor gave -86 dB and seven in phase -69 dB at tt (a run outside the project's benches).
+     - The tile's crosstalk and in-phase rows, not built yet (``signoff/pending``). ``bias_settling`` in ``signoff run signoff/ruftia_bias.toml`` with one channel's filters as load.
+   * - T2
+     - The straps' resistance puts a difference between the generator's vdda and a far channel's, which M4 turns into input current (-56 to -53 dB estimated).
+     - Serious
+     - The local vb_p and vb_pc capacitors return to the channel's own vdda. vdda and vssa cross the channel on topmetal2 straps 19 and 18 um wide, 0.11 Ohm per channel pitch.
+     - The tile's in-phase row on an array deck with the straps' resistance, not built yet.
+   * - T3
+     - The bias noise that each channel carries becomes common to all eight, estimated at 3 to 7 % of a channel's noise power against the 1 % row.
+     - Serious
+     - The local filters divide the generator's noise on every line. From .noise on two schematic channels on one generator, the common part was 0.86 % at tt and 0.98 % at ss_hot with no local filter and under 0.1 % with the chosen ones (a run outside the project's benches).
+     - The tile's correlated-noise row at tt and ss_hot, not built yet.
+   * - T4
+     - Waking one channel returns M2's gate charge to a shared vb_nc, a 55 to 110 mV spike at every receiving channel's out.
+     - Serious
+     - vb_nc is made inside each channel, so M2's gate charge stays there. The gate charge of M4 and M3 still crosses the local filters into the trunk when a channel wakes.
+     - The tile's wake and power-down transient row, not built yet.
+   * - T5
+     - Array transients at five corners would take CI past 30 minutes.
+     - Serious
+     - The tile's rows are planned as .ac and .noise with one transient a corner, timed before they join CI.
+     - Not built yet.
+   * - Minor
+     - Abutted channels have no free side edge; vddd may be lost while vdda stays up; the tile budget used 1.70 mA a channel.
+     - Minor
+     - The control inputs, out, tbus, fo and fb are on the channel's top edge and in on its bottom edge. The datasheet asks for rst_n after vddd. A channel takes 1.99 mA with its share of the bias.
+     - The drawn channel; the datasheet.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The review of the drawn core measured 31 dB at 5.7 MHz and 23 dB at 15 MHz at tt on the schematic, with the follower's drain on vdda named as the path, and the plan aims at 40 dB up to 5 MHz and 30 dB at 15 MHz at every corner.
+A cascode on the follower's drain alone gave under 1 dB, and the path that carried the rest was the power-down switch MPD in the source of M4 (``doc/failures.rst``).
+MPD's gate is now filtered to vdda and the follower's drain sits on a cascode with a filtered gate. Rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz`` in ``signoff/ruftia.toml`` hold ``psrr`` to the plan's aim at the five corners. The extracted channel misses both (36.0 and 26.5 dB at ss_hot, 38.5 and 28.7 dB at tt), so they stand in ``signoff/pending`` with these figures; the remaining path is the local vb_p and vb_pc gate lines' wiring capacitance to the substrate (``doc/failures.rst``).
+
+Changes made while drawing the channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These changes to the plan were made while the channel was drawn, each from the failing case beside it. The review that follows the table read them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Change
+     - Failing case
+     - Change made
+     - Covered by
+   * - C1
+     - A local RC on a shared vb_nc gave 3.98 us of bias settling at tt (100 kOhm, 3 pF) or -42.6 dB in phase on eight channels (20 kOhm, 1 pF).
+     - The cascode gate bias is made in each channel from M4's current behind MPD, and the generator has no vb_nc output.
+     - Rows ``bias_settling`` (``signoff/ruftia_bias.toml``), ``thd``, ``startup`` and ``powerdown_supply``; the tile's rows when built.
+   * - C2
+     - MPD's on-resistance followed vdda and set the supply rejection.
+     - MPD's gate through 100 kOhm with 2 pF to vdda; a drain cascode on the follower with its gate filtered to vssa.
+     - ``psrr``; rows ``startup`` and ``powerdown_supply``.
+   * - C3
+     - 18.6 fF to vssa on the filtered vb_p line of the first drawn channel cost 9 dB of supply rejection at 5 MHz.
+     - The vb_p filter sits beside the core at a vb_p pin on the core's right edge.
+     - ``psrr`` on the extracted channel.
+   * - C4
+     - The loop must stay breakable on the drawn channel, as R4 asked of the core, and a fF from fb to a node that follows the output spoils the open-loop benches.
+     - fo and fb are separate pins of ``ruftia_channel``, joined in ``ruftia``, 47 um apart.
+     - ``loop`` and the model bench on the extracted channel; row ``channel_phase_margin`` in ``signoff/ruftia_channel.toml``.
+
+Review of changes C1 to C4
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One reviewer with no part in the changes read the three plan documents, the failure notes, every leaf netlist and the levels above them, the channel's layout script and the isolbox lines of its extraction, and the ``bias``, ``loop`` and ``psrr`` decks, and worked the cases by hand from the operating points and figures of the runs of the time (extracted channel and bias at five corners, and schematic runs).
+No simulation was started for the review; the logs of ``typ``, ``testmode`` and ``inject`` beyond their printed figures, the core and bias layouts, the controller and the model were not read.
+No fault was found in C1 (v1 at the five corners, M2's headroom at ff_hot, the replica's mismatch, about 11 mV at one sigma, and the wake after a long power-down were worked) or in C4 (the double injection at fo and fb, and what the fb route crosses).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 10 42
+
+   * - Finding
+     - Failing case
+     - Severity
+     - State
+   * - C2-a
+     - The plan's supply-rejection aim is missed at every corner on the extracted channel, 36.0 to 39.2 dB at 5 MHz and 26.5 to 29.4 dB at 15 MHz; MPD is no longer the main path.
+     - Minor
+     - Open. Rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz`` stand in ``signoff/pending``; the paths were measured on copies of the deck (``doc/failures.rst``).
+   * - C3-a
+     - The local vb_p resistor's noise reaches M4's gate, estimated at 4.3 nV/rtHz at tt and 5.2 at ss_hot there, about 2.3 nV/rtHz at the input at ss_hot against the plan's 2 nV/rtHz for all bias lines; ``bias_noise`` reads the trunk, not that node. The failure note said that the larger resistor lowered the noise, which holds only for a fixed capacitor.
+     - Minor
+     - Open. The failure note is corrected. The binding noise row keeps 0.063 pA/rtHz of margin at ss_hot (0.537 pA/rtHz). A filter sized by C sqrt(R), with the generator's replicas strengthened to keep settling, is the mend.
+   * - C3-b
+     - With eight channels' filters on the trunk, the bias lines settle in an estimated 3.4 to 4 us at ss_cold with wcs passives, against the project's own 2 us; with one channel ``bias_settling`` is 1.99 us at ss, 85 C, wcs (``make crossings``).
+     - Serious for the tile
+     - Open. The tile's start-up row in ``signoff/pending`` needs the replicas strengthened and their output resistance cut (RNK and MSR on vb_n) before the tile is built. The 5 us output start-up row is not at risk with one channel (1.29 us at ss_cold).
+
+The reviewer also estimated, without deciding it, that waking one channel lifts a receiving channel's out by 0.7 to 1.2 mV through the shared vb_p trunk, against the tile's 1 mV row, which its transient must decide.
+
 Crossings of the ranges
 -----------------------
 
 The five corners join each process with one supply end and one temperature end.
-``make crossings`` runs the block benches (``level``, ``outsw``, ``inject_block``, ``bias``) and the core's shortest benches (``ac``, ``loop``, ``thd``) once, outside CI, with the core extracted, at the crossings that the specification's ranges allow and no corner holds:
+``make crossings`` runs the block benches (``level``, ``outsw``, ``inject_block``, ``bias``) and the macro's shortest benches (``ac``, ``loop``, ``thd``) once, outside CI, on the drawn blocks as Magic extracts them (the channel and the bias generator in the macro's benches), at the crossings that the specification's ranges allow and no corner holds:
 ss at 0 C with vdda 3.6 V and vddd 1.08 V (``--corner ss_cold --at vdd=3.6``, the shifters' and switches' worst case), ff at 85 C with vdda 3.0 V (``--corner ff_hot --at vdd=3.0``) and ss at 85 C with wcs passives (``--corner ss_cold --at temp=85``).
 Each process against the opposite passives is already a corner (ss_hot with bcs, ff_hot with wcs).
 Every row of those benches is met at every crossing, so none needed a mend or a row of its own.
@@ -160,78 +273,79 @@ Every row of those benches is met at every crossing, so none needed a mend or a 
      - ff, 85 C, vdda 3.0 V
      - ss, 85 C, wcs passives
    * - Transimpedance at 1 MHz (80 to 125 kOhm)
-     - 107.8 kOhm
-     - 109.2 kOhm
-     - 108.9 kOhm
+     - 107.9 kOhm
+     - 109.3 kOhm
+     - 109.0 kOhm
    * - Bandwidth (at least 15 MHz)
-     - 21.7 MHz
-     - 21.7 MHz
-     - 22.1 MHz
+     - 21.1 MHz
+     - 21.0 MHz
+     - 21.4 MHz
    * - Peaking (under 1 dB)
      - 0 dB
      - 0 dB
      - 0 dB
    * - Phase margin, worse of normal and bus mode (at least 55 deg)
-     - 68.6 deg
-     - 67.4 deg
-     - 67.0 deg
+     - 68.7 deg
+     - 67.8 deg
+     - 67.2 deg
    * - THD at out, 1 Vpp at 3 MHz (-40 dB, stretch -50 dB)
-     - -67.2 dB
-     - -55.0 dB
-     - -58.3 dB
+     - -66.8 dB
+     - -54.6 dB
+     - -56.8 dB
    * - THD at fo
-     - -66.7 dB
-     - -54.4 dB
-     - -65.2 dB
-   * - THD over 20 mismatch samples, worst (-40 dB)
-     - -66.9 dB
+     - -67.1 dB
      - -54.3 dB
-     - -58.2 dB
+     - -64.6 dB
+   * - THD over 20 mismatch samples, worst (-40 dB)
+     - -66.5 dB
+     - -54.2 dB
+     - -56.6 dB
    * - fo against in (within 10 mV)
-     - 0.000002 mV
+     - 0.000001 mV
      - 0.0006 mV
      - 0.00002 mV
    * - Bias settling, latest of three ramps (at most 2 us)
-     - 1.67 us
-     - 1.66 us
-     - 1.81 us
+     - 1.82 us
+     - 1.80 us
+     - 1.99 us
    * - Bias start-up path at the operating point (at most 1 nA)
      - under 1e-20 nA
-     - under 1e-12 nA
+     - under 1e-11 nA
      - under 1e-14 nA
    * - Bias lines after any ramp (within 1 mV)
-     - 0.004 mV
+     - 0.005 mV
      - 0.005 mV
      - 0.003 mV
    * - Noise on vb_p at 5 MHz (at most 1.5 nV/rtHz)
-     - 0.89 nV/rtHz
-     - 1.00 nV/rtHz
-     - 0.99 nV/rtHz
+     - 0.92 nV/rtHz
+     - 1.03 nV/rtHz
+     - 1.02 nV/rtHz
    * - Level shifter delay into 50 fF, falling (at most 10 ns)
-     - 4.8 ns
-     - 4.5 ns
-     - 6.4 ns
+     - 6.7 ns
+     - 5.8 ns
+     - 8.6 ns
    * - Level shifter output while vddd is absent (at most 0.1 V)
-     - 2e-11 V
-     - 6e-8 V
-     - 6e-9 V
+     - 5e-9 V
+     - 3e-8 V
+     - 4e-9 V
    * - Out gate on-resistance over 0.35 to 1.35 V (at most 200 Ohm)
      - 42 Ohm
      - 68 Ohm
      - 83 Ohm
    * - Injector top plate on a reset (above -0.3 V)
-     - -20 mV
+     - -21 mV
+     - -17 mV
      - -16 mV
-     - -15 mV
 
-The tightest figure at a crossing is the bias settling at ss, 85 C with wcs passives, 1.81 us against the project's own 2 us, and the start-up row that it serves is 0.79 us against 5 us at ss_cold.
+The tightest figure at a crossing is the bias settling at ss, 85 C with wcs passives, 1.99 us against the project's own 2 us with one channel's filters as the load; the start-up row that it serves is 1.29 us against 5 us at ss_cold.
+With eight channels' filters on the trunk the settling is estimated at 3.4 to 4 us (finding C3-b above), so the tile's start-up row, which waits in ``signoff/pending``, needs the generator's replicas strengthened first.
 
 Mismatch
 --------
 
-``make mismatch`` runs every binding row once, outside CI, at its worst corner with 20 fixed-seed mismatch samples, with the core extracted.
+``make mismatch`` runs every binding row once, outside CI, at its worst corner with 20 fixed-seed mismatch samples, on the drawn channel and bias generator as Magic extracts them, and the bias generator's own bench at ss_cold, ss_hot and ff_hot.
 The spread is the range of the 20 samples; the margin is the distance from the corner's nominal figure to the limit; the share is the spread over the margin.
-No row uses a third of its margin, so none gets a mismatch row beyond ``thd_mismatch``, which stays in CI at ss_cold.
+One row uses more than a third of its margin at one corner: ``bias_settling`` at ff_hot (44 %); what in the generator sets that spread was not studied. It therefore has a mismatch row of its own, ``bias_settling_mismatch`` in ``signoff/ruftia_bias.toml``, at ss_cold and ff_hot; its samples reach 1.87 us at ss_cold. ``thd_mismatch`` stays in CI at ss_cold. The injected area now spreads over mismatch because the injector's own Cinj carries the kit's mismatch while the bench's reference copy of it does not.
 
 .. list-table::
    :header-rows: 1
@@ -245,87 +359,105 @@ No row uses a third of its margin, so none gets a mismatch row beyond ``thd_mism
      - Share
    * - transimpedance (80 to 125 kOhm)
      - ff_cold
-     - 88.45 kOhm
-     - 88.29 to 88.80 kOhm
-     - 8.45 kOhm
-     - 6 %
+     - 88.50 kOhm
+     - 88.09 to 88.78 kOhm
+     - 8.50 kOhm
+     - 8 %
    * - transimpedance (80 to 125 kOhm)
      - ff_hot
-     - 109.36 kOhm
-     - 109.16 to 109.78 kOhm
-     - 15.64 kOhm
-     - 4 %
+     - 109.46 kOhm
+     - 108.95 to 109.80 kOhm
+     - 15.54 kOhm
+     - 5 %
    * - bandwidth (at least 15 MHz)
      - ff_hot
-     - 21.63 MHz
-     - 21.44 to 21.74 MHz
-     - 6.63 MHz
-     - 4 %
+     - 20.90 MHz
+     - 20.74 to 21.04 MHz
+     - 5.90 MHz
+     - 5 %
    * - peaking (under 1 dB)
      - ff_cold
-     - 0 dB
-     - 0 to 0.000001 dB
-     - 1 dB
+     - 0.008 dB
+     - 0.0075 to 0.0082 dB
+     - 0.99 dB
      - under 1 %
    * - phase_margin (at least 55 deg)
      - ss_hot
-     - 62.20 deg
-     - 61.95 to 62.59 deg
-     - 7.20 deg
-     - 9 %
+     - 63.31 deg
+     - 62.89 to 63.69 deg
+     - 8.31 deg
+     - 10 %
    * - noise (at most 0.6 pA/rtHz)
      - ss_hot
-     - 0.5095 pA/rtHz
-     - 0.5082 to 0.5105 pA/rtHz
-     - 0.0905 pA/rtHz
-     - 3 %
+     - 0.5370 pA/rtHz
+     - 0.5355 to 0.5392 pA/rtHz
+     - 0.0630 pA/rtHz
+     - 6 %
    * - thd (-40 dB)
      - ff_hot
-     - -53.96 dB
-     - -54.34 to -53.27 dB
-     - 13.96 dB
-     - 8 %
+     - -53.82 dB
+     - -54.08 to -53.24 dB
+     - 13.82 dB
+     - 6 %
    * - thd_low, stretch (-50 dB)
      - ff_hot
-     - -53.96 dB
-     - -54.34 to -53.27 dB
-     - 3.96 dB
-     - 27 %
+     - -53.82 dB
+     - -54.08 to -53.24 dB
+     - 3.82 dB
+     - 22 %
    * - thd_mismatch (-40 dB)
      - ss_cold
-     - -60.84 dB
-     - -60.99 to -60.63 dB
-     - 20.84 dB
+     - -59.07 dB
+     - -59.30 to -58.85 dB
+     - 19.07 dB
      - 2 %
    * - injection (within 10 %)
      - ss_cold
-     - 0.63 %
-     - 0.62 to 0.66 %
-     - 9.37 %
-     - under 1 %
+     - 0.68 %
+     - -0.87 to 1.50 %
+     - 9.32 %
+     - 25 %
    * - power (at most 8 mW)
      - tt
-     - 6.58 mW
-     - 6.48 to 6.68 mW
-     - 1.42 mW
-     - 14 %
+     - 6.57 mW
+     - 6.47 to 6.73 mW
+     - 1.43 mW
+     - 18 %
    * - startup (at most 5 us)
      - ss_cold
-     - 0.79 us
-     - 0.76 to 0.80 us
-     - 4.21 us
+     - 1.29 us
+     - 1.28 to 1.31 us
+     - 3.71 us
      - 1 %
    * - channel (80 to 125 kOhm)
      - ff_cold
-     - 87.74 kOhm
-     - 87.47 to 87.99 kOhm
-     - 7.74 kOhm
-     - 7 %
+     - 88.04 kOhm
+     - 87.58 to 88.57 kOhm
+     - 8.04 kOhm
+     - 12 %
    * - channel_typical (80 to 125 kOhm)
      - tt
-     - 97.03 kOhm
-     - 96.73 to 97.30 kOhm
-     - 17.03 kOhm
-     - 3 %
+     - 97.23 kOhm
+     - 96.73 to 97.81 kOhm
+     - 17.23 kOhm
+     - 6 %
+   * - bias_settling (at most 2 us)
+     - ss_cold
+     - 1.85 us
+     - 1.83 to 1.87 us
+     - 0.15 us
+     - 26 %
+   * - bias_settling (at most 2 us)
+     - ff_hot
+     - 1.74 us
+     - 1.67 to 1.79 us
+     - 0.26 us
+     - 44 %
+   * - bias_noise (at most 1.5 nV/rtHz)
+     - ss_hot
+     - 1.388 nV/rtHz
+     - 1.384 to 1.389 nV/rtHz
+     - 0.112 nV/rtHz
+     - 4 %
 
-The project's own rows in the same ``testmode`` run at ff_cold: powerdown_supply 179.9 uA nominal, 177.2 to 182.4 uA over the samples against 200 uA (26 % of its margin, the largest share of any row, still under a third); wake_injection and second_injection 0.28 to 0.29 %; reset_injection -22 to -21 mV; testmode_offset 0.005 to 0.007 mV.
+The project's own rows in the same ``testmode`` run at ff_cold: powerdown_supply 168.8 uA nominal, 166.1 to 171.5 uA over the samples against 200 uA (17 % of its margin); wake_injection and second_injection 0.43 % nominal, -1.16 to 2.08 % over the samples; reset_injection -21.1 to -20.2 mV; testmode_offset 0.048 to 0.075 mV.

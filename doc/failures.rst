@@ -133,3 +133,90 @@ Layout-only patch of Cf refused
 A planted fault that drew Cf at twice its area in the layout alone left nothing simulated, because the extraction no longer matched the schematic.
 The patch now changes the feedback schematic and the layout together, as a designer resizing Cf would, and its fault entry rebuilds both.
 
+
+Supply rejection through the power-down switch
+----------------------------------------------
+
+The follower's drain was named as the main path of vdda ripple to out, but a cascode on that drain alone moved ``psrr`` at tt by 0.3 dB at 5 MHz and 0.8 dB at 15 MHz on the schematic.
+Splitting vdda block by block showed the amplifier's own branch as the path: MPD sits in the source of M4 with its gate held at vssa, so its on-resistance follows vdda and moves the source of M4 against its gate.
+With MPD replaced by a fixed 15 Ohm the rejection rose to 52 dB at 5 MHz. Moving MPD into the drain of M4 instead made its gate-channel capacitance carry the ripple through the cascode into v2.
+MPD stays in the source, and its gate now follows vdda above 600 kHz through 100 kOhm and 2 pF to vdda (RPD, CPD), while the follower's drain sits on a cascode (MFC) with its gate filtered to vssa by 100 kOhm and 2 pF.
+On the schematic ``psrr`` at tt went from 32.0 to 44 dB at 5 MHz and from 22.8 to 32 dB at 15 MHz.
+
+A local filter on a shared vb_nc
+--------------------------------
+
+A local RC on vb_nc in every channel cannot hold both the bias settling (``bias_settling``, the trunk within 1 mV in 2 us) and the crosstalk of seven channels in phase, because the local capacitor has to be charged through the generator's 43 kOhm replica.
+100 kOhm with 3 pF gave 3.98 us of settling at tt with one channel; 20 kOhm with 1 pF settled in 1.97 us but left -42.6 dB in phase on eight schematic channels.
+The cascode gate is now made in each channel from M4's current (M4L at 1/100 into M2L and RNL, with CNL holding the gate), so vb_nc no longer leaves the channel, and the generator lost its vb_nc branch.
+
+Local filters against the generator's settling
+----------------------------------------------
+
+With local filters on vb_p, vb_pc and vb_n, ``bias`` settled in 2.27 us at ss_cold (16 kOhm with 10 pF on vb_p), because every local capacitor draws its charge through the generator.
+A larger resistor with a smaller capacitor on vb_p (64 kOhm, 2.5 pF) keeps the corner near 1 MHz and loads the trunk less. Its noise is not lower: above the corner the resistor's noise on M4's gate goes as 1/(C sqrt(R)), so it passes about twice the noise density of the 16 kOhm with 10 pF. It is private to each channel, so it adds nothing to the noise that channels share, but the input noise at 5 MHz on the extracted channel (``make characteristics``) is 0.467 pA/rtHz at tt and 0.537 at ss_hot, against 0.441 and 0.510 for the extracted core with no local filters; the plan's 2 nV/rtHz for all bias lines at the input is exceeded by an estimated 0.1 to 0.4 nV/rtHz, while the noise row keeps 0.063 pA/rtHz of margin.
+RPC in the generator went from 10 to 2 kOhm and CPC from 6 to 3 pF, and MSTS from 2 to 1.6 um, so the start-up path lets go closer to the settled line.
+Together these give 1.84 us at ss_cold on the schematic. Strengthening the vb_p replica to 1/8 of M4 gave 1.75 us but raised the noise on vb_p at ss_hot to 1.44 nV/rtHz and the supply current in power-down to 195 uA, so it was not kept.
+
+The filtered vb_p line on the drawn channel
+-------------------------------------------
+
+The first drawn channel gave 30.5 dB at 5 MHz and 21.6 dB at 15 MHz in ``psrr`` at tt against 44 and 32 dB on the schematic.
+The filtered vb_p node carried 18.6 fF to vssa in wiring (a 180 um route from the filter above the core down to M4), which against the 2.5 pF to vdda moves the gate of M4 by 0.7 % of the ripple. Removing that capacitance from the extracted netlist alone gave 39.1 dB.
+The vb_p filter now sits beside the core at a vb_p pin on the core's right edge, its resistor over an n-well on vdda and its capacitor above the vssa strap, and the core's line to that pin runs over metal1 on vdda. The node now carries 3.5 fF to vssa and ``psrr`` gives 38.6 and 28.6 dB at tt on the extracted channel.
+Most of what is left is the poly fringe of M4's gate, which Magic gives to the substrate although it lies over the n-well.
+
+Magic's topmetal1 over cap_cmim
+-------------------------------
+
+The drawn injector put 8.6 % more charge into in than its schematic. Magic gives the topmetal1 over each cap_cmim a fringe of 65.859 aF/um onto the metal5 margin of its own bottom plate, 0.43 fF on Cinj, while the kit's model already holds that edge in its perimeter term.
+Magic also counts that topmetal1 as area capacitance to the substrate (5.649 aF/um2), 7.5 fF on each 36.5 um plate and 9.4 fF on the vb_p filter's plate, although both plates lie between it and the substrate.
+The project's extraction takes both off the capacitors concerned, and keeps Magic's figure where it is smaller than what would be taken off (Cf, CC).
+Cinj is drawn 1.77 by 1.78 um, because the generator cannot draw half of 1.775 um on its grid, and the schematic carries the drawn size.
+
+Loop benches and the channel's fb route
+---------------------------------------
+
+The model bench stopped with "feedback network is not an RC" on the first drawn channel, and then read its bandwidth 15.9 % above the transistors'.
+The loop is broken at the channel's fo and fb pins, so any capacitance from fb to a node that follows the amplifier's output carries that output's swing into the held fb: 0.36 fF to fo along the top edge and 0.3 to 0.7 fF to the filtered vb_pc and to the bias lines under which fb ran.
+fb now rises on the free left side, crosses above the filters and reaches the top edge 47 um from fo, and the model bench reads 4.8 % at tt.
+
+Probes into extracted blocks
+----------------------------
+
+The benches read Cinj as ``@c.xdut.xchannel.xinject.xcinj.c1[capacitance]`` and the start-up pull-down as ``@n.xbias.xmstp...[ids]``, and an extracted netlist renames its devices, so ngspice stopped at every corner.
+The benches now take Cinj from a copy of the kit's cap_cmim of the drawn size at the corner, and the pull-down from a copy of MSTP driven at the block's own vb_p and ready.
+The channel's extraction names the injector's plates by labels in the channel's top cell (``xinject.top``, ``xinject.bot``), which the benches probe as before.
+
+Kit LVS of a placed block
+-------------------------
+
+The kit's KLayout deck in flat mode joined nets that share a label, so the five shifters' ``a`` pins, the core's ``vb_p`` pin and the channel's own ``vb_p`` became one net each, and the channel did not match.
+``layout/deck_lvs.py`` now runs the deck on a copy of the GDS whose only labels are the top cell's, with the isolbox texts kept.
+The deck also refused Cinj while the schematic said 1.775 by 1.775 um against the drawn 1.77 by 1.78 um, which signoff's LVS had passed on its area.
+
+Channel assembly
+----------------
+
+Magic cuts a topvia2 only from an area of 1.9 um and more, so the first supply stacks of 0.9 um left the output switch, the shifters and half of the vdda plates on no supply net; the extraction showed them as ``xoutsw.vdda``.
+The upper topmetal2 straps are joined to the lower ones by topmetal1 risers, since the straps of the two supplies alternate along the channel.
+
+Drawing the other blocks
+------------------------
+
+The output switch's out gate has its p+ tap in a strip below the fingers, because the deck keeps active in an isolated p-well 1.24 um inside nBuLay and the well is only 10 um wide, as the schematic's isolbox.
+Its fo and out run as 2.2 um metal2 and metal3 bands with four via1 cuts on every strip, since Magic's rules give each cut 9 Ohm and one cut a strip left about 15 Ohm between fo and out.
+Magic's IHP extraction has no well junction capacitance, so the n-well of the out gate's PMOS on fo (about 6 fF, a wire load in the schematic before) is in no netlist.
+In the shifter, thick-oxide regions of separate devices must overlap or stand 0.86 um apart (TGO.e), so active areas are 0.3 um or more than 1.4 um apart, and two via pads 0.6 um apart left a metal2 notch until a bar joined them.
+The kit's deck does not flag the spacing of the shifter's vdda and vddd wells (NW.b1), because it joins a transistor's source and drain through the channel and so takes both wells as one net; the wells are 2.2 um apart in the cell and 2.42 um apart between abutted copies, measured on five copies.
+In the bias generator a metal2 column narrower than its via pads left a notch at the rppd taps, and the vdda rail began 0.06 um from a dummy's tie. The size table computes finger widths with ``double()``, since an integer total width divided by the finger count drew 2 um fingers for 29 um in 10.
+Ten 73 um plates at a 74.2 um pitch leave 1.6 um gaps in topmetal1, under the 1.64 um spacing, so one topmetal1 sheet covers the array.
+
+Supply rejection of the drawn channel
+-------------------------------------
+
+The drawn channel gives 36.0 dB up to 5 MHz and 26.5 dB at 15 MHz at ss_hot (38.5 and 28.7 dB at tt), short of the plan's 40 and 30 dB, after three attempts: the drain cascode on the follower, the filtered gate of MPD and the vb_p filter moved beside the core.
+On copies of the ``psrr`` deck at ss_hot (runs outside the project's benches), holding the core's local vb_p to vdda with 1 uF gave 43.3 and 32.1 dB, the local vb_pc 42.6 and 30.7 dB, and both with vb_n 52.5 and 33.6 dB; holding the trunk lines instead changed under 0.4 dB, and twice the local vb_p capacitor gave 38.2 and 28.5 dB.
+The local vb_pc node carries 8.5 fF to vssa, 7.0 fF of it in the core's own wiring of M3's gates, against 3 pF to vdda, and vb_p carries 3.5 fF against 2.5 pF.
+The schematic, which has none of that wiring, gives 40.2 and 29.96 dB at ss_hot.
+Not mended yet: both gate lines want a vdda shield under their wiring in the core and larger local capacitors; rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz`` stand in ``signoff/pending`` with these figures.

@@ -19,7 +19,7 @@ all: layout
 
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds) $(ISOLATED_CELLS:%=$(LAYOUT_DIR)/%.spice)
 
-$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/finish_gds.py
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/finish_gds.py
 	@mkdir -p $(LAYOUT_DIR)
 	$(MAGIC) layout/$*.tcl > $(LAYOUT_DIR)/$*.draw.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*.draw.log; exit 1; }
 	@test -f $@ || { echo "$@: not written, see $(LAYOUT_DIR)/$*.draw.log"; exit 1; }

@@ -20,6 +20,7 @@ ROWS = [
     ("Start-up, the later of ramp and release", "startup", "settle_us", "us", "high"),
     ("Supply rejection at 100 kHz", "psrr", "psrr_100k_db", "dB", "low"),
     ("Supply rejection at 1 MHz", "psrr", "psrr_1meg_db", "dB", "low"),
+    ("Supply rejection at 5 MHz", "psrr", "psrr_5meg_db", "dB", "low"),
     ("Supply rejection at 15 MHz", "psrr", "psrr_15meg_db", "dB", "low"),
     ("Recovery from ten times full scale", "overload", "recovery_ns", "ns", "high"),
 ]
@@ -81,15 +82,15 @@ def table(schematic, extracted):
         "     - Worst corner, extracted",
     ]
     for label, bench, figure, unit, direction in ROWS:
-        drawn = collect(schematic, bench, figure)
-        core = collect(extracted, bench, figure)
+        sheet = collect(schematic, bench, figure)
+        drawn = collect(extracted, bench, figure)
         lines += [
             "   * - %s" % label,
             "     - %s" % unit,
+            "     - %.4g" % sheet["tt"],
             "     - %.4g" % drawn["tt"],
-            "     - %.4g" % core["tt"],
+            "     - %s" % cell(sheet, direction),
             "     - %s" % cell(drawn, direction),
-            "     - %s" % cell(core, direction),
         ]
     return "\n".join(lines) + "\n"
 

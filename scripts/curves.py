@@ -83,7 +83,7 @@ def plot(runs, out):
     import matplotlib.pyplot as plt
 
     corner_figure(
-        out / "transimpedance.png", "transimpedance, in to out, core extracted",
+        out / "transimpedance.png", "transimpedance, in to out, channel and bias extracted",
         "frequency (Hz)", "|Tz| (kOhm)",
         lambda corner: columns(read_columns(runs / "spec/ac" / corner / "tz.data", 2), scale_y=1e-3),
         marks=[lambda axes: axes.axhspan(80, 125, color="green", alpha=0.08),
@@ -99,7 +99,7 @@ def plot(runs, out):
         phase.semilogx([r[0] for r in rows], [r[2] for r in rows])
     magnitude.axhline(1, color="gray", linestyle=":")
     magnitude.set_ylabel("|T|")
-    magnitude.set_title("loop gain between fo and fb, normal mode, core extracted")
+    magnitude.set_title("loop gain between fo and fb, normal mode, channel and bias extracted")
     magnitude.legend(fontsize=7)
     phase.axhline(-180 + 55, color="gray", linestyle=":")
     phase.set_ylabel("phase (deg)")
@@ -111,26 +111,26 @@ def plot(runs, out):
     plt.close(figure)
 
     corner_figure(
-        out / "noise.png", "input-referred noise, .noise, core extracted",
+        out / "noise.png", "input-referred noise, .noise, channel and bias extracted",
         "frequency (Hz)", "input current noise (pA/rtHz)",
         lambda corner: columns(read_columns(runs / "spec/noise" / corner / "noise.data", 3), scale_y=1e12),
         marks=[lambda axes: axes.axhline(0.6, color="gray", linestyle=":"),
                lambda axes: axes.axvline(5e6, color="gray", linestyle=":")])
 
     corner_figure(
-        out / "injection.png", "injected pulse on tbus, core extracted",
+        out / "injection.png", "injected pulse on tbus, channel and bias extracted",
         "time after the step (ns)", "tbus against its baseline (mV)",
         lambda corner: pulse(runs / "spec/inject" / corner / "pulse.data"), log_x=False)
 
     # vdda ramps over the first microsecond, pd is held from 10 us to 14 us
     corner_figure(
-        out / "startup.png", "start-up and power-down release, core extracted",
+        out / "startup.png", "start-up and power-down release, channel and bias extracted",
         "time (us)", "out (V)",
         lambda corner: columns(read_columns(runs / "spec/startup" / corner / "startup.data", 2), scale_x=1e6),
         log_x=False)
 
     corner_figure(
-        out / "psrr.png", "supply rejection, core extracted",
+        out / "psrr.png", "supply rejection, channel and bias extracted",
         "frequency (Hz)", "rejection, vdda to out (dB)",
         lambda corner: rejection(read_columns(runs / "spec/psrr" / corner / "psrr.data", 2)))
 
