@@ -318,14 +318,14 @@ The model bench (``model`` in ``signoff/ruftia.toml``, command ``model/bench.py`
      - Time step and noise seed
      - fixed, 20 ps and 1
 
-CM holds the input device's gate-drain capacitance seen through the cascode. The cascode's finite gain lets v1 follow v2, so the input admittance holds a term that grows with the open-loop gain. In the closed loop that term acts as feedback capacitance beside Cf. A run of the model with CM set to zero, on the same parameter files, read the bandwidth 5.9 to 10.9 % above the transistors, and the fitted CM brings the model within 3 %.
+CM holds the input device's gate-drain capacitance seen through the cascode. The cascode's finite gain lets v1 follow v2, so the input admittance holds a term that grows with the open-loop gain. In the closed loop that term acts as feedback capacitance beside Cf. On the extracted core alone, a run of the model with CM set to zero read the bandwidth 5.9 to 10.9 % above the transistors, and the fitted CM brought the model within 3 %. On the drawn channel and bias generator the model reads 2.9 to 5.7 % above the transistors (the table below); what in the channel's wiring the model's parameters leave out was not studied.
 
 The model's bandwidth is measured in Icarus by ``model/ruftia_model_tb.sv`` with the noise off. One tone at a time (1 MHz, then 51 tones from 2 to 200 MHz) settles for 200 ns and is fitted over whole periods, and the -3 dB point is taken against the 1 MHz value as in the ``ac`` bench. The transistors' bandwidth comes from the bench's own ac deck (closed.sp) at the same corner. The dynamic range is an estimate from .noise: a 20 us record of the model's output with its white noise on is integrated from its spectrum up to 15 MHz and set against a 1 Vpp sine (0.354 V rms). The spectrum starts at 50 kHz, the resolution of the record. The bench also prints the integral of .noise on the transistors from 10 kHz to 15 MHz (``tr_dr_db``).
 
 Parameters at each corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/ruftia.toml model --samples 0 -j 2 --out build/signoff/model``, the first step of ``make linearity-long SIGNOFF_JOBS=2``.
+From the ``model`` bench of ``signoff run signoff/ruftia.toml`` on the extracted channel and bias generator, the bench that ``make linearity-long`` also runs first.
 
 .. list-table::
    :header-rows: 1
@@ -337,61 +337,61 @@ From ``signoff sim signoff/ruftia.toml model --samples 0 -j 2 --out build/signof
      - ff_cold
      - ff_hot
    * - Rf (kOhm)
-     - 99.08
-     - 108.48
-     - 90.19
-     - 88.86
+     - 99.07
+     - 108.47
+     - 90.18
+     - 88.85
      - 110.11
    * - Cf (fF)
-     - 69.06
-     - 76.09
-     - 62.03
-     - 62.01
-     - 76.11
+     - 68.68
+     - 75.69
+     - 61.71
+     - 61.63
+     - 75.76
    * - Cm (fF)
-     - 4.88
-     - 4.50
-     - 4.85
-     - 5.33
-     - 4.98
+     - 5.41
+     - 5.04
+     - 5.28
+     - 5.80
+     - 5.58
    * - Ctot (pF)
-     - 2.277
-     - 2.269
-     - 2.251
-     - 2.299
-     - 2.286
+     - 2.290
+     - 2.280
+     - 2.264
+     - 2.316
+     - 2.297
    * - A0
-     - 1170
-     - 1288
-     - 840
-     - 1133
-     - 1154
+     - 1172
+     - 1269
+     - 848
+     - 1153
+     - 1163
    * - FT (GHz)
-     - 2.34
-     - 2.26
-     - 2.07
-     - 2.71
-     - 2.05
+     - 2.27
+     - 2.19
+     - 1.99
+     - 2.62
+     - 1.99
    * - Noise at 5 MHz (pA/rtHz)
-     - 0.441
-     - 0.401
-     - 0.510
-     - 0.446
-     - 0.458
+     - 0.467
+     - 0.421
+     - 0.537
+     - 0.474
+     - 0.486
    * - out at rest (V)
-     - 0.813
+     - 0.812
      - 0.890
-     - 0.866
+     - 0.865
      - 0.751
-     - 0.719
+     - 0.718
    * - Lowest, highest out (V)
-     - 0.002, 2.46
-     - 0.002, 2.09
-     - 0.003, 2.11
-     - 0.002, 2.83
-     - 0.002, 2.84
+     - 0.002, 2.08
+     - 0.002, 1.76
+     - 0.003, 1.75
+     - 0.002, 2.42
+     - 0.002, 2.41
    * - out with pd (mV)
-     - 26
+     - 27
      - 28
      - 29
      - 25
@@ -403,47 +403,47 @@ From ``signoff sim signoff/ruftia.toml model --samples 0 -j 2 --out build/signof
      - 4.54, 3.6
      - 5.48, 3.6
    * - Bandwidth, model (MHz)
-     - 27.29
-     - 22.02
-     - 34.87
-     - 34.31
-     - 21.81
+     - 27.41
+     - 22.11
+     - 34.95
+     - 34.51
+     - 21.87
    * - Bandwidth, transistors (MHz)
-     - 27.23
-     - 21.79
-     - 35.83
-     - 34.42
-     - 21.63
+     - 26.16
+     - 21.15
+     - 33.98
+     - 32.66
+     - 20.90
    * - Model against transistors (%)
-     - +0.23
-     - +1.03
-     - -2.68
-     - -0.34
-     - +0.85
+     - +4.79
+     - +4.52
+     - +2.85
+     - +5.66
+     - +4.65
    * - Dynamic range, model (dB)
-     - 67.1
-     - 67.4
-     - 66.5
-     - 67.8
-     - 66.1
-   * - Dynamic range, .noise on the transistors (dB)
      - 66.6
-     - 66.8
+     - 67.0
      - 66.0
      - 67.3
-     - 65.4
+     - 65.6
+   * - Dynamic range, .noise on the transistors (dB)
+     - 66.1
+     - 66.4
+     - 65.5
+     - 66.8
+     - 65.0
 
 The specification's limit on the bandwidth error is 15 % at every corner. The dynamic-range row is a stretch row with a limit of 58 dB.
 
 Because every parameter is measured, the model follows a change of the circuit.
-With Cf drawn at twice its area (the planted fault ``cf_double_area``), the model bench measures 140.42 fF for Cf at tt, the transistors' bandwidth falls from 27.23 to 11.57 MHz and the model's from 27.29 to 11.82 MHz (``signoff sim`` of ``ac`` and ``model`` at tt on a patched copy).
+With Cf drawn at twice its area (the planted fault ``cf_double_area``), on the extracted core alone before the channel was drawn, the model bench measured 140.42 fF for Cf at tt, the transistors' bandwidth fell from 27.23 to 11.57 MHz and the model's from 27.29 to 11.82 MHz (``signoff sim`` of ``ac`` and ``model`` at tt on a patched copy). On the drawn channel the same fault takes the transistors' bandwidth to 9.3 to 14.0 MHz over the corners (the faults check of ``signoff run signoff/ruftia.toml``); the model was not run on it.
 
 Linearity
 ~~~~~~~~~
 
 .. image:: plots/linearity.png
 
-``make linearity-long`` sweeps the model from 0.1 to 2 Vpp at out and from 0.5 to 15 MHz at each corner's parameters, with its noise off, and records every point, the 88 of 440 that are worse than -40 dB among them, in the linearity document (doc/linearity.rst).
+``make linearity-long`` sweeps the model from 0.1 to 2 Vpp at out and from 0.5 to 15 MHz at each corner's parameters, with its noise off, and records every point, the 90 of 440 that are worse than -40 dB among them, in the linearity document (doc/linearity.rst).
 Every point worse than -40 dB is a clipped one, at 1.6 Vpp and above.
 
 Limits of the model

@@ -115,7 +115,7 @@ def main():
     figures = transistors(directory, header, netlist)
     values = model_values(figures)
     icarus.write_params(directory / "ruftia_model.params", values,
-                        "ruftia_model at %s, from the model bench's own decks on the extracted core" % corner)
+                        "ruftia_model at %s, from the model bench's own decks on the extracted channel and bias generator" % corner)
     values = measure.read_params(directory / "ruftia_model.params", icarus.PARAMETERS)
 
     bw, peaking, tz = model_response(values, directory)
@@ -149,7 +149,7 @@ def main():
         ("tr_out_noise_uv", figures["out_noise_uv"]),
         ("tr_dr_db", 20 * math.log10(SINE_RMS / (figures["out_noise_uv"] * 1e-6))),
     ]
-    print("model at %s: parameters from the extracted core and the schematic blocks, "
+    print("model at %s: parameters from the extracted channel and bias generator, "
           "written to %s" % (corner, directory / "ruftia_model.params"))
     print("dr_db is an estimate from .noise: the model's white input noise, taken from .noise at 5 MHz, "
           "integrated at its output to 15 MHz against a 1 Vpp sine; tr_dr_db integrates .noise of the transistors")

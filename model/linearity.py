@@ -77,7 +77,7 @@ def write_rst(rows, path, stamp):
         "======================",
         "",
         "The real-number model (model/ruftia_model.sv) was driven at each corner with the parameters",
-        "that the model bench measured on the extracted core and the schematic blocks. Each point is one",
+        "that the model bench measured on the extracted channel and bias generator. Each point is one",
         "tone whose input current is set from the model's own transimpedance at that frequency for the",
         "stated output amplitude. The input noise of the model is switched off, so the harmonics are",
         "those of the model alone. THD is taken from a least-squares fit of the first %d harmonics to the" % HARMONICS,
