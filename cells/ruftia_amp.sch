@@ -50,11 +50,11 @@ T {holds v2 low in power-down so the follower turns off} 360 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CC model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l25 lab=v2}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l26 lab=vssa}
-T {compensation, sets the crossover near 75 mhz at tt with the core extracted} 360 -10 0 0 0.2 0.2 {}
+T {compensation, sets the crossover near 72 mhz at tt with the channel extracted} 360 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -800 0 0 {name=RPD model=rppd w=0.5u l=192u b=0 m=1 body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 600 -830 0 1 {name=l27 lab=pd}
 C {devices/lab_pin.sym} 600 -770 0 1 {name=l28 lab=pd_gate}
-T {100 kohm} 660 -810 0 0 0.2 0.2 {}
+T {100 kohm, with cpd and the gate of mpd a corner near 600 khz} 660 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CPD model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -630 0 1 {name=l29 lab=pd_gate}
 C {devices/lab_pin.sym} 600 -570 0 1 {name=l30 lab=vdda}

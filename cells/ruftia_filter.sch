@@ -15,7 +15,7 @@ C {devices/iopin.sym} -300 -20 0 0 {name=p10 lab=vssa}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP model=rppd w=0.5u l=123u b=0 m=1 body=vdda spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=vb_p}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=local_p}
-T {64 kohm over an n-well on vdda, large against the generator so that the line settles, and its noise above the corner falls with 1/sqrt(r)} 60 -10 0 0 0.2 0.2 {}
+T {64 kohm over an n-well on vdda, large against the generator so that the line settles; its noise on the gate of m4 above the corner goes as 1/(c sqrt(r))} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CP1 model=cap_cmim w=34u l=49u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=local_p}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l4 lab=vdda}
@@ -31,8 +31,8 @@ T {3 pf to vdda, corner near 1 mhz, large against the gate-drain capacitance of 
 C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RN model=rppd w=0.5u l=77u b=0 m=1 body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l19 lab=vb_n}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l20 lab=local_n}
-T {40 kohm} 60 1190 0 0 0.2 0.2 {}
+T {40 kohm, with cn a corner near 8 mhz that keeps the swing of ms's gate-drain capacitance off the shared vb_n} 60 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=CN model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1170 0 1 {name=l21 lab=local_n}
 C {devices/lab_pin.sym} 300 1230 0 1 {name=l22 lab=vssa}
-T {0.5 pf to vssa} 360 1190 0 0 0.2 0.2 {}
+T {0.5 pf to vssa like the source of ms, small so the generator's 44 kohm replica still settles it} 360 1190 0 0 0.2 0.2 {}

@@ -42,7 +42,7 @@ T {drain cascode, keeps vdda ripple off the follower} 60 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=RC model=rppd w=0.5u l=192u b=0 m=1 body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 300 -630 0 1 {name=l20 lab=vdda}
 C {devices/lab_pin.sym} 300 -570 0 1 {name=l21 lab=vcasc}
-T {100 kohm} 360 -610 0 0 0.2 0.2 {}
+T {100 kohm, with ccf filters vdda ripple off the cascode's gate} 360 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=CCF model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -430 0 1 {name=l22 lab=vcasc}
 C {devices/lab_pin.sym} 300 -370 0 1 {name=l23 lab=vssa}

@@ -242,6 +242,7 @@ Start-up
 .. image:: plots/startup.png
 
 vdda ramps from 0 over 1 us with the reference current present, pd is held high from 10 us to 14 us, and out settles within 10 mV in under 1.3 us after either event, the latest at ss_cold with the reference rising together with vdda.
+On release from power-down out first runs to the follower's top, 1.73 to 2.39 V over the corners, for about 0.1 us and then to 0 V, because the channel's own cascode bias discharges while it is powered down; a receiver should ignore out for the settling time above after it wakes a channel. tbus follows fo through its switch, so it would carry the same excursion if the channel's bus switch were closed at the release.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~

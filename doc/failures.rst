@@ -220,3 +220,10 @@ On copies of the ``psrr`` deck at ss_hot (runs outside the project's benches), h
 The local vb_pc node carries 8.5 fF to vssa, 7.0 fF of it in the core's own wiring of M3's gates, against 3 pF to vdda, and vb_p carries 3.5 fF against 2.5 pF.
 The schematic, which has none of that wiring, gives 40.2 and 29.96 dB at ss_hot.
 Not mended yet: both gate lines want a vdda shield under their wiring in the core and larger local capacitors; rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz`` stand in ``signoff/pending`` with these figures.
+
+The wake excursion of the local cascode bias
+--------------------------------------------
+
+The start-up curves of the drawn channel show out running to 1.73 to 2.39 V for 84 to 120 ns when power-down is released, then down to 0 V, before it settles about 0.3 us later (``make curves``, extracted channel and bias, five corners); with the shared vb_nc the peak had been 1.15 V at ss_hot and under 1 V elsewhere.
+The local cascode bias has M4L behind MPD, so in power-down CNL discharges from 1.30 to 0.48 V (a copy of the ``startup`` deck at tt on the schematic, saving the node). On release M2's gate is near its threshold with v1 at 0 V, M2 barely conducts while M4L's 12 uA recharges CNL, and M3 and M4 pull v2 to vdda.
+Not mended yet: M4L's source moves ahead of MPD so that M2's gate stays biased in power-down, at about 12 uA more per channel in power-down; the ``startup`` row is met and no row limits the excursion.
