@@ -81,6 +81,7 @@ The controller is placed and routed by the stock OpenROAD flow on sg13g2_stdcell
 Verdicts: `signoff run` ends SIGNOFF PASS on the bias generator, the injector and the level shifter, and SIGNOFF OPEN on the macro, the channel, the core and the output switch.
 The macro is OPEN only on the two supply-rejection rows, which three recorded attempts left short of the plan's aim (doc/failures.rst); every row of the specification is met, and its three planted faults (a swapped bus resistor, Cf drawn at twice its area, and a bus switch made before the break) are each caught by their row.
 The channel, the core and the output switch are OPEN only on the LVS items above.
+Two planted layout faults are caught on the drawn blocks: a missing source strip of M1 by the kit's LVS deck in `signoff run signoff/ruftia_core.toml`, and a via that joins the injector's connect track to the tie switch's gate column by signoff's LVS in `signoff run signoff/ruftia_inject.toml`.
 Two findings that no row limits stay open in the design review (doc/design_review.rst): out runs to the follower's top for about 0.1 us when a channel leaves power-down (C1-a), and the local vb_p filter adds an estimated 0.1 to 0.4 nV/rtHz more at the input than the plan's share for the bias lines (C3-a).
 The eight-channel tile (`ruftia_array`, and `ruftia8` with the controller) and its rows for crosstalk, correlated noise, wake disturbance, start-up, power and its planted fault are not built yet, and stand in `signoff/pending`, which `make check` prints.
 
