@@ -49,6 +49,7 @@ wrdata startup.data v(out)
 * final values, then the last exit from a 10 mV band after each event
 meas tran final1 avg v(out) from=9.5u to=10u
 meas tran final2 avg v(out) from=23.5u to=24u
+meas tran wake_max max v(out) from=14u to=24u
 let error1 = abs(v(out) - final1)
 let error2 = abs(v(out) - final2)
 
@@ -81,6 +82,7 @@ echo "settle_ramp_us = $&settle_ramp_us"
 echo "settle_release_us = $&settle_release_us"
 echo "power_mw = $&power_mw"
 echo "down_supply_ua = $&down_supply_ua"
+echo "wake_out_max_v = $&wake_max"
 
 * reference rising with vdda, then from 1 us to 2 us, settling timed from the end of its rise
 foreach case 1 2

@@ -60,11 +60,11 @@ C {devices/lab_pin.sym} 600 -630 0 1 {name=l29 lab=pd_gate}
 C {devices/lab_pin.sym} 600 -570 0 1 {name=l30 lab=vdda}
 T {2 pf, the gate of mpd follows vdda above 600 khz, so its on-resistance no longer moves with the supply} 660 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=M4L l=0.6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -630 0 1 {name=l31 lab=vsw}
+C {devices/lab_pin.sym} 920 -630 0 1 {name=l31 lab=vdda}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l32 lab=vb_p}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=l33 lab=vb_nc}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l34 lab=vdda}
-T {m4 at 1/100 behind mpd, so the cascode bias is made here and goes down with the channel} 960 -610 0 0 0.2 0.2 {}
+T {m4 at 1/100 ahead of mpd, so m2's gate stays biased through power-down and the channel wakes without a swing of out} 960 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -400 0 0 {name=M2L l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l35 lab=vb_nc}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l36 lab=vb_nc}
@@ -79,3 +79,9 @@ C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CNL model=cap_cmim w=36.5u l=36.5u m=
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l41 lab=vb_nc}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l42 lab=vssa}
 T {2 pf holds the gate of m2 against its own drain} 960 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1050 0 0 {name=MPB l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -1080 0 1 {name=l43 lab=pd_gate}
+C {devices/lab_pin.sym} 580 -1050 0 0 {name=l44 lab=pd}
+C {devices/lab_pin.sym} 620 -1020 0 1 {name=l45 lab=pd}
+C {devices/lab_pin.sym} 620 -1050 0 1 {name=l46 lab=vdda}
+T {diode across rpd, pulls the gate of mpd down within ns of a wake and is off once it has settled} 660 -1060 0 0 0.2 0.2 {}

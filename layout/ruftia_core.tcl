@@ -163,6 +163,20 @@ rect m2 23 [expr {$pdgate - 0.2}] 36.2 [expr {$pdgate + 0.2}]
 stack 23.2 $pdgate 2 3
 rect m3 23.0 $pdgate 23.4 $height
 pin pd m3 23.0 [expr {$height - 0.4}] 23.4 $height
+# diode across rpd left of mpd, sources to mpd's gate, gate and drains to the pd column
+set mpb [device MPB sg13_hv_pmos 33 70 [dict merge $pmos {w 5 l 0.4 nf 4}]] ;# 20u, discharges cpd within ns of a wake
+set mpbgate [gates $mpb]
+foreach k {1 3} {
+    rect m1 [expr {[strip $mpb $k] - 0.13}] 72.3 [expr {[strip $mpb $k] + 0.13}] 72.7
+}
+strap $mpb {0 2 4} 70 "" 37.7
+stack 37.5 70 2 3
+rect m3 37.3 70 37.7 [expr {$pdtop + 0.2}]
+stack 37.5 $pdtop 1 3
+rect m1 37.2 [expr {$pdtop - 0.24}] 38.6 [expr {$pdtop + 0.24}]
+rect m1 30.8 [expr {$mpbgate - 0.24}] 31.7 [expr {$mpbgate + 0.24}]
+stack 31.0 $mpbgate 1 3
+rect m3 23.0 [expr {$mpbgate - 0.2}] 31.2 [expr {$mpbgate + 0.2}]
 set pdx [gate $mpd 10]
 stack $pdx $pdtop 1 3
 rect m3 [expr {$pdx - 0.2}] $pdtop [expr {$pdx + 0.2}] $barline
@@ -228,8 +242,10 @@ rect m3 0.1 $low 0.5 $height
 pin fb m3 0.1 [expr {$height - 0.4}] 0.5 $height
 
 # local cascode bias: m4l beside m4 in the widened well, m2l and rnl on the right, cnl over the pmos group
-set m4l [device M4L sg13_hv_pmos 69.5 55.5 [dict merge $pmos {w 6 l 0.6 nf 1}]] ;# m4 at 1/100 behind mpd
-strap $m4l {0} 54.75 65.6
+set m4l [device M4L sg13_hv_pmos 69.5 55.5 [dict merge $pmos {w 6 l 0.6 nf 1}]] ;# m4 at 1/100 ahead of mpd
+strap $m4l {0} 54.75 "" 73.2
+rect via1 72.9 54.65 73.1 54.85
+rect m1 72.8 54.45 73.2 55.05
 strap $m4l {1} 53 [expr {[strip $m4l 0] - 0.2}] 74.7
 gates $m4l
 rect m1 65.2 58.52 69.4 59.0
