@@ -224,6 +224,9 @@ Not mended yet: both gate lines want a vdda shield under their wiring in the cor
 The wake excursion of the local cascode bias
 --------------------------------------------
 
-The start-up curves of the drawn channel show out running to 1.73 to 2.39 V for 84 to 120 ns when power-down is released, then down to 0 V, before it settles about 0.3 us later (``make curves``, extracted channel and bias, five corners); with the shared vb_nc the peak had been 1.15 V at ss_hot and under 1 V elsewhere.
-The local cascode bias has M4L behind MPD, so in power-down CNL discharges from 1.30 to 0.48 V (a copy of the ``startup`` deck at tt on the schematic, saving the node). On release M2's gate is near its threshold with v1 at 0 V, M2 barely conducts while M4L's 12 uA recharges CNL, and M3 and M4 pull v2 to vdda.
-Not mended yet: M4L's source moves ahead of MPD so that M2's gate stays biased in power-down, at about 12 uA more per channel in power-down; the ``startup`` row is met and no row limits the excursion.
+The start-up curves of the drawn channel showed out running to 1.73 to 2.39 V for 84 to 120 ns when power-down was released, then down to 0 V, before it settled about 0.3 us later (``make curves``, extracted channel and bias, five corners); with the shared vb_nc the peak had been 1.15 V at ss_hot and under 1 V elsewhere.
+M4L sat behind MPD, so in power-down CNL discharged from 1.30 to 0.48 V (a copy of the ``startup`` deck at tt on the schematic, saving the node). On release M2's gate was near its threshold, M2 barely conducted while M4L's 12 uA recharged CNL, and M3 and M4 pulled v2 to vdda.
+M4L's source now sits on vdda ahead of MPD, so M2's gate stays biased in power-down, for 15 uA more supply current in power-down (181 uA at tt, ``startup``).
+That alone took the peak at tt only from 2.06 to 1.82 V. MPD's gate follows pd through its 100 kOhm and 2 pF filter, so the amplifier came up about 50 ns after the release, while the follower's sink and the closing out gate had already pulled fo down and, through Cf and Rf, in with it to 0.63 V; M1 was then nearly off and v2 ran to 2.7 V once MPD conducted.
+A PMOS diode (MPB, 20 um) across RPD now pulls MPD's gate down within about 10 ns of the release and is off once the filter has settled, since its gate and drain sit on pd and its source on the gate node.
+out now peaks at 0.72 to 1.15 V while the channel wakes (row ``wake_output``, at most 1.45 V, worst at ss_hot) and settles within 10 mV 64 to 357 ns after the release (``signoff sim signoff/ruftia.toml startup --samples 0``, extracted channel and bias).
