@@ -59,12 +59,12 @@ C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CPD model=cap_cmim w=36.5u l=36.5u
 C {devices/lab_pin.sym} 600 -630 0 1 {name=l29 lab=pd_gate}
 C {devices/lab_pin.sym} 600 -570 0 1 {name=l30 lab=vdda}
 T {2 pf, the gate of mpd follows vdda above 600 khz, so its on-resistance no longer moves with the supply} 660 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=M4L l=0.6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=M4L l=0.6u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -630 0 1 {name=l31 lab=vdda}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l32 lab=vb_p}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=l33 lab=vb_nc}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l34 lab=vdda}
-T {m4 at 1/100 ahead of mpd, so m2's gate stays biased through power-down and the channel wakes without a swing of out} 960 -610 0 0 0.2 0.2 {}
+T {5u, m4 at 1/120 ahead of mpd: m2's gate stays biased through power-down, and with no mpd drop in its source v1 sits where it did behind mpd} 960 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -400 0 0 {name=M2L l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l35 lab=vb_nc}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l36 lab=vb_nc}

@@ -226,7 +226,8 @@ The wake excursion of the local cascode bias
 
 The start-up curves of the drawn channel showed out running to 1.73 to 2.39 V for 84 to 120 ns when power-down was released, then down to 0 V, before it settled about 0.3 us later (``make curves``, extracted channel and bias, five corners); with the shared vb_nc the peak had been 1.15 V at ss_hot and under 1 V elsewhere.
 M4L sat behind MPD, so in power-down CNL discharged from 1.30 to 0.48 V (a copy of the ``startup`` deck at tt on the schematic, saving the node). On release M2's gate was near its threshold, M2 barely conducted while M4L's 12 uA recharged CNL, and M3 and M4 pulled v2 to vdda.
-M4L's source now sits on vdda ahead of MPD, so M2's gate stays biased in power-down, for 15 uA more supply current in power-down (181 uA at tt, ``startup``).
+M4L's source now sits on vdda ahead of MPD, so M2's gate stays biased in power-down, at about 12 uA more supply current in power-down.
+Without MPD's drop in its source the 6 um M4L carried about a fifth more current, v1 rose from 0.46 to 0.54 V at ff_hot (``bias``), M2 left saturation earlier at the bottom of the swing, and ``thd`` fell from -53.8 to -50.9 dB there. M4L is now 5 um, which puts v1 at 0.44 V at ff_hot and 0.45 V at ss_cold, and ``thd`` at -54.1 dB at ff_hot.
 That alone took the peak at tt only from 2.06 to 1.82 V. MPD's gate follows pd through its 100 kOhm and 2 pF filter, so the amplifier came up about 50 ns after the release, while the follower's sink and the closing out gate had already pulled fo down and, through Cf and Rf, in with it to 0.63 V; M1 was then nearly off and v2 ran to 2.7 V once MPD conducted.
 A PMOS diode (MPB, 20 um) across RPD now pulls MPD's gate down within about 10 ns of the release and is off once the filter has settled, since its gate and drain sit on pd and its source on the gate node.
 out now peaks at 0.72 to 1.15 V while the channel wakes (row ``wake_output``, at most 1.45 V, worst at ss_hot) and settles within 10 mV 64 to 357 ns after the release (``signoff sim signoff/ruftia.toml startup --samples 0``, extracted channel and bias).

@@ -242,11 +242,11 @@ rect m3 0.1 $low 0.5 $height
 pin fb m3 0.1 [expr {$height - 0.4}] 0.5 $height
 
 # local cascode bias: m4l beside m4 in the widened well, m2l and rnl on the right, cnl over the pmos group
-set m4l [device M4L sg13_hv_pmos 69.5 55.5 [dict merge $pmos {w 6 l 0.6 nf 1}]] ;# m4 at 1/100 ahead of mpd
+set m4l [device M4L sg13_hv_pmos 69.5 56 [dict merge $pmos {w 5 l 0.6 nf 1}]] ;# m4 at 1/120 ahead of mpd
 strap $m4l {0} 54.75 "" 73.2
 rect via1 72.9 54.65 73.1 54.85
 rect m1 72.8 54.45 73.2 55.05
-strap $m4l {1} 53 [expr {[strip $m4l 0] - 0.2}] 74.7
+strap $m4l {1} 53.8 [expr {[strip $m4l 0] - 0.2}] 74.7
 gates $m4l
 rect m1 65.2 58.52 69.4 59.0
 set m2l [device M2L sg13_hv_nmos 85.5 49 [dict merge $nmos {w 2 l 0.45 nf 1}]] ;# m2 at 1/100
@@ -272,7 +272,7 @@ rect m6 60 57.48 75.3 59.12
 topvia 74.5 58.3
 stack 74.5 58.3 3 5
 rect m3 74.3 25.5 74.7 58.3
-stack 74.5 53 2 3
+stack 74.5 53.8 2 3
 stack 74.5 50.26 2 3
 stack 74.5 25.5 3 4
 rect m4 26.07 25.3 74.7 25.7
