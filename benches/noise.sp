@@ -44,6 +44,7 @@ let in_5meg_pa = 1e12*inoise_spectrum
 let out_5meg_nv = 1e9*onoise_spectrum
 echo "in_5meg_pa = $&in_5meg_pa"
 echo "out_5meg_nv = $&out_5meg_nv"
+set in_5meg_pa = "$&in_5meg_pa"
 
 * spectrum for the datasheet
 noise v(out) iin dec 20 100k 100meg
@@ -59,5 +60,17 @@ let ratio = $segment/(onoise_spectrum^2/25e3)
 let rseg_kohm = $rseg/1000
 echo "rseg_kohm = $&rseg_kohm"
 echo "rseg_noise_ratio = $&ratio"
+
+* the floor of the feedback resistor, rf from the transimpedance at 1 mhz and 4kt from the
+* plain resistor above, so that the corner's own temperature counts
+let fourkt = onoise_spectrum^2/25e3
+set fourkt = "$&fourkt"
+ac lin 1 1e6 1e6
+let rtz_kohm = mag(v(out))/1000
+let floor_pa = 1e12*sqrt($fourkt/(1000*rtz_kohm))
+let noise_ratio = $in_5meg_pa/floor_pa
+echo "rtz_kohm = $&rtz_kohm"
+echo "floor_pa = $&floor_pa"
+echo "noise_ratio = $&noise_ratio"
 .endc
 .end
