@@ -72,14 +72,14 @@ C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RNP w=11.28u l=57.7u model=rppd body=v
 C {devices/lab_pin.sym} 1400 170 0 1 {name=l37 lab=snp}
 C {devices/lab_pin.sym} 1400 230 0 1 {name=l38 lab=vssa}
 T {rr over 12, narrowed for the higher drain voltage} 1460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 -800 0 0 {name=RP w=4u l=23.1u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -800 0 0 {name=RP w=4u l=2u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2800 -830 0 1 {name=l39 lab=vbp0}
 C {devices/lab_pin.sym} 2800 -770 0 1 {name=l40 lab=vb_p}
-T {small, so its own noise stays under 0.7 nv/rthz at 5 mhz} 2860 -810 0 0 0.2 0.2 {}
+T {130 ohm, a link only; the plates sit on the replica's gate, which settles sooner than behind a resistor for the same noise} 2860 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 -600 0 0 {name=CP1 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -630 0 1 {name=l41 lab=vb_p}
 C {devices/lab_pin.sym} 2800 -570 0 1 {name=l42 lab=vdda}
-T {80 pf in ten 8 pf plates, the largest the kit draws} 2860 -610 0 0 0.2 0.2 {}
+T {120 pf in fifteen 8 pf plates, the largest the kit draws, to hold the line's noise without rp} 2860 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 -400 0 0 {name=CP2 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -430 0 1 {name=l43 lab=vb_p}
 C {devices/lab_pin.sym} 2800 -370 0 1 {name=l44 lab=vdda}
@@ -150,12 +150,12 @@ C {sg13g2_pr/cap_cmim.sym} 4200 1200 0 0 {name=CNK model=cap_cmim w=44.7u l=44.7
 C {devices/lab_pin.sym} 4200 1170 0 1 {name=l93 lab=vb_n}
 C {devices/lab_pin.sym} 4200 1230 0 1 {name=l94 lab=vssa}
 T {3 pf} 4260 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -800 0 0 {name=MSTS l=0.6u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -800 0 0 {name=MSTS l=0.6u w=1.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5620 -830 0 1 {name=l101 lab=vdda}
 C {devices/lab_pin.sym} 5580 -800 0 0 {name=l102 lab=vb_p}
 C {devices/lab_pin.sym} 5620 -770 0 1 {name=l103 lab=ready}
 C {devices/lab_pin.sym} 5620 -800 0 1 {name=l104 lab=vdda}
-T {m4p at 1/37.5 on the filtered line; at the settled vb_p it can give 1.18 to 1.26 times mstk, so the pull-down lets go close to the settled line} 5660 -810 0 0 0.2 0.2 {}
+T {m4p at 1/41 on the line; at the settled vb_p it gives about 1.1 times mstk, so the pull-down lets go close to the settled line} 5660 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5600 -600 0 0 {name=MSTK l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5620 -630 0 1 {name=l105 lab=ready}
 C {devices/lab_pin.sym} 5580 -600 0 0 {name=l106 lab=iref}
@@ -172,3 +172,23 @@ C {devices/lab_pin.sym} 5580 -200 0 0 {name=l112 lab=ready}
 C {devices/lab_pin.sym} 5620 -170 0 1 {name=l113 lab=vssa}
 C {devices/lab_pin.sym} 5620 -200 0 1 {name=l114 lab=vdda}
 T {up to 0.6 ma out of the 80 pf while ready is low, vsg below -0.7 v once settled} 5660 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 7000 -600 0 0 {name=CP11 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 7000 -630 0 1 {name=l200 lab=vb_p}
+C {devices/lab_pin.sym} 7000 -570 0 1 {name=l201 lab=vdda}
+T {as cp1} 7060 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 7000 -400 0 0 {name=CP12 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 7000 -430 0 1 {name=l202 lab=vb_p}
+C {devices/lab_pin.sym} 7000 -370 0 1 {name=l203 lab=vdda}
+T {as cp1} 7060 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 7000 -200 0 0 {name=CP13 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 7000 -230 0 1 {name=l204 lab=vb_p}
+C {devices/lab_pin.sym} 7000 -170 0 1 {name=l205 lab=vdda}
+T {as cp1} 7060 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 7000 0 0 0 {name=CP14 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 7000 -30 0 1 {name=l206 lab=vb_p}
+C {devices/lab_pin.sym} 7000 30 0 1 {name=l207 lab=vdda}
+T {as cp1} 7060 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 7000 200 0 0 {name=CP15 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 7000 170 0 1 {name=l208 lab=vb_p}
+C {devices/lab_pin.sym} 7000 230 0 1 {name=l209 lab=vdda}
+T {as cp1} 7060 190 0 0 0.2 0.2 {}

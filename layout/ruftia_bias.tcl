@@ -18,7 +18,7 @@ set size {
     MSP  {w 30 l 0.4 nf 2}
     M4P  {w 60 l 0.6 nf 4}
     M3P  {w 40 l 0.4 nf 4}
-    MSTS {w 1.6 l 0.6 nf 1}
+    MSTS {w 1.45 l 0.6 nf 1}
     MSTP {w 10 l 1 nf 1}
 }
 
@@ -408,7 +408,7 @@ set m4gate [gates $m4p]
 stack $m4x $m4gate 1 3
 column m3 $m4x $vbp0 $m4gate 0.2
 stack $m4x $vbp0 2 3
-set rp [bar RP $rpx 47.5 4 23.1] ;# 1.5 kohm
+set rp [bar RP $rpx 47.5 4 2.0] ;# 130 ohm link
 stack $rpx [dict get $rp bottom] 1 2
 column m2 $rpx $vbp0 [dict get $rp bottom]
 stack $rxx [dict get $rx top] 1 2
@@ -474,9 +474,9 @@ rect m1 [expr {$link - 0.3}] 29.7 [expr {$link + 0.3}] 30.3
 column m2 $link $prail 30
 
 
-# vb_p filter: ten plates over the block, all on one topmetal1 sheet
+# vb_p filter: fifteen plates over the block, all on one topmetal1 sheet
 set index 1
-for {set rowindex 0} {$rowindex < 2} {incr rowindex} {
+for {set rowindex 0} {$rowindex < 3} {incr rowindex} {
     for {set col 0} {$col < 5} {incr col} {
         set x [expr {0.5 + $pitch / 2.0 + $col * $pitch}]
         set y [expr {$plates + $pitch / 2.0 + $rowindex * $pitch}]
@@ -485,8 +485,8 @@ for {set rowindex 0} {$rowindex < 2} {incr rowindex} {
     }
 }
 # the plates' own topmetal1 leaves 1.6 um gaps, under the 1.64 um space, so the sheet fills them
-rect m6 1.3 [expr {$plates + 0.8}] [expr {$width - 1.3}] [expr {$plates + 2 * $pitch - 0.8}]
-pin vdda m5 [expr {$width - 0.5}] [expr {$plates + 1}] $width [expr {$plates + 2 * $pitch - 1}]
+rect m6 1.3 [expr {$plates + 0.8}] [expr {$width - 1.3}] [expr {$plates + 3 * $pitch - 0.8}]
+pin vdda m5 [expr {$width - 0.5}] [expr {$plates + 1}] $width [expr {$plates + 3 * $pitch - 1}]
 
 # vb_p down from the sheet to its line at the right edge
 set padx [expr {$cnkx + 15.5}]
