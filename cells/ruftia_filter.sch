@@ -12,14 +12,28 @@ C {devices/opin.sym} -300 -100 0 0 {name=p6 lab=local_pc}
 C {devices/opin.sym} -300 -60 0 0 {name=p8 lab=local_n}
 C {devices/iopin.sym} -300 -40 0 0 {name=p9 lab=vdda}
 C {devices/iopin.sym} -300 -20 0 0 {name=p10 lab=vssa}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP model=rppd w=0.5u l=123u b=0 m=1 body=vdda spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP model=rppd w=0.5u l=30.8u b=0 m=1 body=vdda spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=vb_p}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=local_p}
-T {64 kohm over an n-well on vdda, large against the generator so that the line settles; its noise on the gate of m4 above the corner goes as 1/(c sqrt(r))} 60 -10 0 0 0.2 0.2 {}
+T {16 kohm over an n-well on vdda; above the corner its noise on the gate of m4 goes as 1/(c sqrt(r)), and a smaller r with a larger c settles sooner} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CP1 model=cap_cmim w=34u l=49u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=local_p}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l4 lab=vdda}
-T {2.5 pf to the channel's own vdda, corner near 1 mhz; beside the core, so that the filtered line is short} 360 -10 0 0 0.2 0.2 {}
+T {2.5 pf to the channel's own vdda beside the core's vb_p pin} 360 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CP2 model=cap_cmim w=44u l=17u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 170 0 1 {name=l5 lab=local_p}
+C {devices/lab_pin.sym} 300 230 0 1 {name=l6 lab=vdda}
+T {over mc, left of the supply column in the band above the core} 360 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CP3 model=cap_cmim w=78.5u l=17u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 370 0 1 {name=l7 lab=local_p}
+C {devices/lab_pin.sym} 300 430 0 1 {name=l8 lab=vdda}
+T {over mc, right of the supply column} 360 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MC l=2u w=648u ng=54 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l9 lab=vdda}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=local_p}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l15 lab=vdda}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l16 lab=vdda}
+T {5.3 pf of gate to vdda, about 4 ff/um2 once inverted; below threshold it holds half as much, so the line carries less charge at start-up than a mim of the same value} 60 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RPC model=rppd w=0.5u l=96u b=0 m=1 body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l11 lab=vb_pc}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l12 lab=local_pc}

@@ -85,16 +85,18 @@ proc filter {name first bars length cap cx plate} {
     return [list $low [expr {$first + 2 * ($bars - 1)}]]
 }
 
-# vb_p: 64 kohm over an n-well on vdda and 2.5 pf to vdda beside the core's vb_p pin, above the
-# vssa strap, since every fF to vssa on the filtered side moves the gate of m4 against vdda
+# vb_p: 16 kohm over an n-well on vdda and 2.5 pf to vdda beside the core's vb_p pin, above the
+# vssa strap, since every fF to vssa on the filtered side moves the gate of m4 against vdda; the
+# rest of the line's capacitance is in the band above the core
 set cy 44.5
 box values 128.5um [expr {$cy - 18}]um 137.5um [expr {$cy + 18}]um
 sg13g2::nwell_draw
+set ry 50
 foreach k {0 1 2 3} {
-    device RP[expr {$k + 1}] rppd [expr {130 + 2 * $k}] $cy {w 0.5 l 30.75 guard 0 bar 0 vias 0 doports 0}
+    device RP[expr {$k + 1}] rppd [expr {130 + 2 * $k}] $ry {w 0.5 l 7.7 guard 0 bar 0 vias 0 doports 0}
 }
-set low [expr {$cy - 15.615}]
-set high [expr {$cy + 15.615}]
+set low [expr {$ry - 4.09}]
+set high [expr {$ry + 4.09}]
 foreach x {130 134} {
     rect m1 [expr {$x - 0.23}] [expr {$low - 0.145}] [expr {$x + 2.23}] [expr {$low + 0.145}]
 }
@@ -106,9 +108,9 @@ stack 130 $high 1 3
 rect m3 129.8 $high 130.2 126.8
 stack 130 126.8 3 4
 stack 136 $high 1 3
-rect m3 135.8 58.76 136.2 $high
+rect m3 135.8 $high 136.2 58.76
 stack 136 58.76 2 3
-rect m2 126.8 58.56 136.2 58.96
+rect m2 126.8 58.56 140.7 58.96
 topvia 111.5 58.76
 stack 111.5 58.76 2 5
 rect m6 110.68 57.94 114.2 59.58
@@ -285,6 +287,54 @@ supply 110.0 204.7
 stack 96.5 217.15 1 4
 rect m4 96.3 200 96.7 217.15
 supply 96.5 200 4
+
+# the band above the core for the rest of the vb_p filter: everything above it moves up by 20 um,
+# and the wires that cross it stretch
+box values 0um 132um ${width}um ${height}um
+select area
+stretch n 20um
+select clear
+set height [expr {$height + 20}]
+
+# mc: a pmos capacitor in an n-well on vdda, its gates on the filtered line, under the two plates
+box values 3.5um 132.2um 136.0um 149.0um
+paint nwell
+box values 5.0um 133.0um 134.5um 133.3um
+paint nsc
+box grow c 0.07um
+paint nsd
+rect m1 4.5 132.95 141.1 133.35
+set mc [device MC sg13_hv_pmos 69.7 141.2 {w 12 l 2 nf 54 guard 0 topc 1 botc 0 doports 0 viasrc 0 viadrn 0 viagate 0}]
+for {set k 0} {$k <= 54} {incr k} {
+    set sx [strip $mc $k]
+    rect m1 [expr {$sx - 0.13}] 133.0 [expr {$sx + 0.13}] 135.4
+}
+set mcgate [gates $mc]
+rect m2 [expr {[gate $mc 0] - 0.2}] [expr {$mcgate - 0.2}] 140.7 [expr {$mcgate + 0.2}]
+foreach k {0 10 20 30 40 50 53} {
+    set gx [gate $mc $k]
+    rect via1 [expr {$gx - 0.1}] [expr {$mcgate - 0.1}] [expr {$gx + 0.1}] [expr {$mcgate + 0.1}]
+}
+
+# the two plates, beside the supply column on metal5, bottom plates to vdda and one topmetal1
+# sheet for both top plates
+device CP2 cap_cmim 27.0 141.5 {w 44 l 17 doports 0}
+device CP3 cap_cmim 94.75 141.5 {w 78.5 l 17 doports 0}
+stack 30 133.15 1 5
+stack 85 133.15 1 5
+rect m6 5.0 133.8 134.0 149.2
+topvia 53.4 $mcgate
+stack 53.4 $mcgate 2 5
+
+# vdda for the band from the strap below
+rect m1 89.85 130.05 90.15 133.3
+supply 90 130.2
+
+# the filtered line down the right side to the core's pin, over metal1 on vdda
+stack 140.5 $mcgate 2 3
+rect m3 140.3 58.76 140.7 $mcgate
+stack 140.5 58.76 2 3
+rect m1 139.9 59.6 141.1 133.35
 
 gds write $out/ruftia_channel.gds
 quit -noprompt
