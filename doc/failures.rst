@@ -227,3 +227,23 @@ The wake excursion of the local cascode bias
 The start-up curves of the drawn channel show out running to 1.73 to 2.39 V for 84 to 120 ns when power-down is released, then down to 0 V, before it settles about 0.3 us later (``make curves``, extracted channel and bias, five corners); with the shared vb_nc the peak had been 1.15 V at ss_hot and under 1 V elsewhere.
 The local cascode bias has M4L behind MPD, so in power-down CNL discharges from 1.30 to 0.48 V (a copy of the ``startup`` deck at tt on the schematic, saving the node). On release M2's gate is near its threshold with v1 at 0 V, M2 barely conducts while M4L's 12 uA recharges CNL, and M3 and M4 pull v2 to vdda.
 Not mended yet: M4L's source moves ahead of MPD so that M2's gate stays biased in power-down, at about 12 uA more per channel in power-down; the ``startup`` row is met and no row limits the excursion.
+
+The vb_p filter against the bias settling
+-----------------------------------------
+
+The local vb_p filter of 64 kOhm and 2.5 pF put 5.3 nV/rtHz on M4's gate at 5 MHz at ss_hot, 12.3 % of the input noise power (device contributions of ``noise`` at ss_hot), and the plan asks for 1.5 nV/rtHz, about four times its C sqrt(R).
+Every size that reached it missed ``bias_settling`` at ss_cold on copies of the ``bias`` deck (runs outside the project's benches): 24 pF of cap_cmim behind 16 kOhm settled in 3.37 us, 12.5 pF behind 64 kOhm in 4.45 us, and 1 kOhm to 8 kOhm with 34 to 96 pF in 3.1 to 3.5 us.
+Every local capacitor draws its charge through the generator, whose vb_p line sat behind 3.2 kOhm (RP and the replica) with 80 pF, a time constant of 0.28 us that the line noise row holds, and the generator alone took 1.67 us. Twice the replica current still gave 2.98 us.
+RP is now a 130 Ohm link and the line has fifteen 8 pF plates on the replica's gate, which holds the line noise with a shorter settling than behind a resistor. MSTS is 1.45 um, so the start-up pull-down lets go nearer the settled line.
+Most of the local capacitance is a pmos capacitor (MC) in a band above the core, because below threshold it holds about half of its capacitance, so the line carries less charge at start-up than a cap_cmim of the same value; 1.5 nV/rtHz that way still took 2.45 us.
+The filter is 16 kOhm with MC, CP1, CP2 and CP3, 12.5 pF with M4's gate, which puts 3.2 nV/rtHz on the gate at ss_hot, and ``bias`` settles in 1.81 us at ss_cold on the extracted blocks.
+The vb_p path is 4.7 % of the input noise power at ss_hot, from a copy of ``noise`` with the four bars of RP made noiseless, against the plan's 0.7 %, and ``noise`` gives 1.082 to 1.094 times sqrt(4kT/Rf) over the five corners (``noise_ratio``).
+Not mended yet: the rest of the plan's 1.5 nV/rtHz needs a generator whose vb_p line settles sooner at the same line noise.
+
+Supply rejection with the larger vb_p filter
+--------------------------------------------
+
+With the vb_p filter above, ``psrr`` gives 38.0 dB up to 5 MHz and 27.8 dB at 15 MHz at ss_hot, and 40.5 and 29.9 dB at tt, from 36.5 and 26.5 dB at ss_hot before.
+On a copy of the deck at ss_hot with the extracted filter, the larger capacitance alone gave 40.7 and 30.2 dB, but the drawn line carries 14.8 fF to vssa against 3.5 fF before. Magic gives the poly heads of MC's 54 gates to the substrate although they lie over its n-well, and taking the line back to 3.5 fF on a copy gave 40.2 and 29.6 dB.
+Moving 5.8 fF of the local vb_pc's wiring from vssa to vdda, as a shield under M3's gate line would, added 0.2 dB at 5 MHz and at 15 MHz on the same copy. A 6 pF local vb_pc capacitor added 1.9 dB at 15 MHz but slowed ``bias`` to 2.56 us at ss_cold, and four times vb_n's capacitor changed nothing.
+Not mended yet: MC wants fewer and wider fingers, or its poly heads counted to its well, and the core's vb_pc line its shield; rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz`` stand in ``signoff/pending`` with these figures.
