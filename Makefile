@@ -49,7 +49,7 @@ mismatch: all
 # crossings of the ranges that no corner holds: each block's shortest bench in its own configuration,
 # and the macro's ac, loop and thd for the headroom
 CROSSINGS := ss_cold:vdd=3.6 ff_hot:vdd=3.0 ss_cold:temp=85
-BLOCK_BENCHES := ruftia_level:level ruftia_outsw:outsw ruftia_inject:inject_block ruftia_bias:bias ruftia:ac ruftia:loop ruftia:thd
+BLOCK_BENCHES := ruftia_level:level ruftia_outsw:outsw ruftia_inject:inject_block ruftia_clamp:clamp ruftia_bias:bias ruftia:ac ruftia:loop ruftia:thd
 
 crossings: all
 	@for run in $(CROSSINGS); do \

@@ -11,7 +11,7 @@ ISOLATED_CELLS := $(filter ruftia_core ruftia_outsw ruftia_channel,$(LAYOUT_CELL
 
 # schematics of the blocks that hold an isolated well, for the kit's LVS deck
 CHANNEL_SCHEMATICS := spice/ruftia_channel.spice spice/ruftia_core.spice \
-	$(foreach cell,amp follower feedback filter inject outsw level,build/spice/ruftia_$(cell).spice) \
+	$(foreach cell,amp follower feedback filter inject clamp outsw level,build/spice/ruftia_$(cell).spice) \
 	$(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # the drawn blocks and their own extractions are part of every build, since signoff run reads both
@@ -43,7 +43,7 @@ lvs-blocks: netlists layout
 # the drawn blocks' own configurations, the kit deck where signoff cannot read the isolbox, and the
 # macro's small-signal benches on the extracted channel
 extract: netlists layout
-	@for config in core channel bias inject outsw level; do signoff run signoff/ruftia_$$config.toml || exit 1; done
+	@for config in core channel bias inject clamp outsw level; do signoff run signoff/ruftia_$$config.toml || exit 1; done
 	$(MAKE) lvs-blocks
 	signoff sim $(CONFIG) ac loop noise --samples 0 --out build/signoff/extracted
 
@@ -53,4 +53,4 @@ doc/plots/%_layout.png: $(LAYOUT_DIR)/ruftia_%.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 # the channel is drawn from the blocks' own GDS
-$(LAYOUT_DIR)/ruftia_channel.gds: $(foreach block,core inject outsw level,$(LAYOUT_DIR)/ruftia_$(block).gds)
+$(LAYOUT_DIR)/ruftia_channel.gds: $(foreach block,core inject clamp outsw level,$(LAYOUT_DIR)/ruftia_$(block).gds)

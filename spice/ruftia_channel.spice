@@ -6,6 +6,7 @@
 xfilter vb_p vb_pc vb_n local_p local_pc local_n vdda vssa ruftia_filter
 xcore in fo fb local_p local_pc local_n pd_h pd_hb vdda vssa ruftia_core
 xinject in inj_h inj_hb step_h vdda vssa ruftia_inject
+xclamp in pd_h vb_p vdda vssa ruftia_clamp
 xoutsw fo out tbus oe_h oe_hb te_h te_hb vdda vssa ruftia_outsw
 
 * level shifters
