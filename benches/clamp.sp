@@ -62,7 +62,7 @@ alterparam iclamp = 0
 alterparam down = 1
 reset
 op
-let down_supply_pa = 1e12*i(vsupply)
-echo "down_supply_pa = $&down_supply_pa"
+let down_supply_ua = 1e6*i(vsupply)
+echo "down_supply_ua = $&down_supply_ua"
 .endc
 .end

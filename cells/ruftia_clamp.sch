@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} -20 1050 0 0 {name=l49 lab=pd}
 C {devices/lab_pin.sym} 20 1080 0 1 {name=l50 lab=vssa}
 C {devices/lab_pin.sym} 20 1050 0 1 {name=l51 lab=vssa}
 T {inverter for pd_b} 60 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 250 0 0 {name=MPL l=2.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 250 0 0 {name=MPL l=0.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 220 0 1 {name=l54 lab=vdda}
 C {devices/lab_pin.sym} 2380 250 0 0 {name=l55 lab=vb_p}
 C {devices/lab_pin.sym} 2420 280 0 1 {name=l56 lab=gl}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 2420 470 0 1 {name=l60 lab=gl}
 C {devices/lab_pin.sym} 2380 500 0 0 {name=l61 lab=gl}
 C {devices/lab_pin.sym} 2420 530 0 1 {name=l62 lab=x}
 C {devices/lab_pin.sym} 2420 500 0 1 {name=l63 lab=vssa}
-T {ml at a third of its width, so that ml carries about 2 ua with in at x} 2460 490 0 0 0.2 0.2 {}
+T {ml at a third of its width, so that ml carries about 2 ua with in at x; its own 40 kohm holds gl, no capacitor needed} 2460 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 800 0 0 {name=MLD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 770 0 1 {name=l66 lab=gl}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l67 lab=pd}
@@ -81,29 +81,21 @@ C {devices/lab_pin.sym} 2380 1050 0 0 {name=l73 lab=gl}
 C {devices/lab_pin.sym} 2420 1080 0 1 {name=l74 lab=vdda}
 C {devices/lab_pin.sym} 2420 1050 0 1 {name=l75 lab=vssa}
 T {in on the shared middle strip, for little capacitance; under 0.2 na at rest at ss_hot} 2460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 1300 0 0 {name=CL model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1270 0 1 {name=l78 lab=gl}
-C {devices/lab_pin.sym} 2400 1330 0 1 {name=l79 lab=vssa}
-T {96 ff holds gl while ml's gate charge swings} 2460 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=MHR l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 -30 0 1 {name=l82 lab=y}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l83 lab=gh}
-C {devices/lab_pin.sym} 3620 30 0 1 {name=l84 lab=gh}
-C {devices/lab_pin.sym} 3620 0 0 1 {name=l85 lab=y}
-T {mh at 1.4 ua in its well on y, so that mh carries about 3.5 ua with in at y} 3660 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3620 -30 0 1 {name=l78 lab=y}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l79 lab=gh}
+C {devices/lab_pin.sym} 3620 30 0 1 {name=l80 lab=gh}
+C {devices/lab_pin.sym} 3620 0 0 1 {name=l81 lab=y}
+T {mh at 1.4 ua in its well on y, so that mh carries about 3.5 ua with in at y; holds gh, no capacitor needed} 3660 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 250 0 0 {name=MHS l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 220 0 1 {name=l88 lab=gh}
-C {devices/lab_pin.sym} 3580 250 0 0 {name=l89 lab=r}
-C {devices/lab_pin.sym} 3620 280 0 1 {name=l90 lab=bot}
-C {devices/lab_pin.sym} 3620 250 0 1 {name=l91 lab=vssa}
+C {devices/lab_pin.sym} 3620 220 0 1 {name=l84 lab=gh}
+C {devices/lab_pin.sym} 3580 250 0 0 {name=l85 lab=r}
+C {devices/lab_pin.sym} 3620 280 0 1 {name=l86 lab=bot}
+C {devices/lab_pin.sym} 3620 250 0 1 {name=l87 lab=vssa}
 T {a copy of m1's density on r, about 1.4 ua} 3660 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 500 0 0 {name=MH l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 470 0 1 {name=l94 lab=vssa}
-C {devices/lab_pin.sym} 3580 500 0 0 {name=l95 lab=gh}
-C {devices/lab_pin.sym} 3620 530 0 1 {name=l96 lab=in}
-C {devices/lab_pin.sym} 3620 500 0 1 {name=l97 lab=y}
+C {devices/lab_pin.sym} 3620 470 0 1 {name=l90 lab=vssa}
+C {devices/lab_pin.sym} 3580 500 0 0 {name=l91 lab=gh}
+C {devices/lab_pin.sym} 3620 530 0 1 {name=l92 lab=in}
+C {devices/lab_pin.sym} 3620 500 0 1 {name=l93 lab=y}
 T {in on the shared middle strip; its well on y reverse-biases it at rest, under 0.6 na at ss_hot} 3660 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 800 0 0 {name=CH model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 770 0 1 {name=l100 lab=gh}
-C {devices/lab_pin.sym} 3600 830 0 1 {name=l101 lab=vssa}
-T {96 ff holds gh while mh's gate charge swings} 3660 790 0 0 0.2 0.2 {}

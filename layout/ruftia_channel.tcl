@@ -9,7 +9,7 @@ set height 223
 
 # the blocks as drawn and signed off on their own, kept verbatim
 gds readonly true
-foreach block {ruftia_core ruftia_inject ruftia_outsw ruftia_level} {
+foreach block {ruftia_core ruftia_inject ruftia_clamp ruftia_outsw ruftia_level} {
     gds read $out/$block.gds
 }
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -46,6 +46,7 @@ proc mark {name x y} {
 
 place ruftia_core xcore 22 0
 place ruftia_inject xinject 5.8 18.52
+place ruftia_clamp xclamp 7.3 26.4
 place ruftia_outsw xoutsw 112 186
 set row 207
 foreach name {xlsstep xlsinj xlspd xlsoe xlste} x {10 27 44 61 78} {
@@ -58,6 +59,19 @@ rect m2 21.0 20.05 22.4 20.55
 rect m2 21.5 0 21.9 20.55
 pin in m2 21.5 0 21.9 0.4
 rect m1 21.4 18.7 27.08 19.3
+
+# the input clamp above the injector, on the same column; vdda from the riser on its left, vssa from
+# the left edge, pd from its shifter's column above the core and vb_p from the trunk
+rect m2 21.5 20.55 21.9 28.85
+rect m4 6.3 27.53 7.7 27.93
+rect m1 1.2 26.5 7.5 27.3
+stack 1.5 26.9 1 5
+topvia 1.5 26.9
+rect m2 8.1 90.9 8.4 194.2
+rect m2 8.1 193.8 45.4 194.2
+stack 45.2 194 2 3
+rect m2 11.59 90.9 11.89 126.8
+stack 11.74 126.8 2 4
 
 # bias lines across the channel
 set lines {vb_p 126.8 vb_pc 127.8 vb_n 128.8}
