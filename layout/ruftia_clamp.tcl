@@ -77,7 +77,7 @@ set msw [nfets MSW 5.87 $nbase 3 0.45 2] ;# opens the reference in power-down
 set mhs [nfet MHS 7.99 $nbase 0.5 1] ;# a copy of m1's density on r for mhr
 set mld [nfet MLD 9.695 $nbase 0.5 0.45] ;# holds gl low in power-down
 set mlr [nfet MLR 11.125 $nbase 2 0.45] ;# ml at a third of its width
-set ml [nfets ML 12.97 $nbase 3 0.45 2] ;# in on the shared middle strip
+set ml [nfets ML 12.97 $nbase 2 0.45 2] ;# in on the shared middle strip
 link $mrc 1 $m1r 0
 link $m1r 1 $msw 0
 link $msw 2 $mhs 0
@@ -92,7 +92,7 @@ set mip [pfet MIP 1.265 $pbase 1 0.45] ;# inverter for pd_b
 set mp [pfets MP 3.26 $pbase 6 0.6 2] ;# 1/50 of m4 on the shared vb_p
 set mpl [pfet MPL 5.43 $pbase 0.5 0.8] ;# about 0.75 ua into mlr
 set mhr [pfet MHR 11.125 $pbase 4 0.45] ;# mh's replica in the well on y
-set mh [pfets MH 12.97 $pbase 5 0.45 2] ;# in on the shared middle strip, its well on y
+set mh [pfets MH 12.97 $pbase 4 0.45 2] ;# in on the shared middle strip, its well on y
 foreach {dev k} [list $mip 0 $mp 0 $mp 2 $mpl 0] {
     supply $dev $k 18.05
 }
@@ -127,7 +127,7 @@ pin vdda m4 0 1.13 0.4 1.53
 # vssa: mh's outer strips joined above it, metal5 down the left edge to the rail
 foreach k {0 2} {
     set sx [strip $mh $k]
-    rect m1 [expr {$sx - 0.13}] 16.1 [expr {$sx + 0.13}] 16.65
+    rect m1 [expr {$sx - 0.13}] 15.0 [expr {$sx + 0.13}] 16.65
 }
 rect m1 [expr {[strip $mh 0] - 0.13}] 16.35 [expr {[strip $mh 2] + 0.13}] 16.65
 stack 13.8 16.5 1 5
@@ -203,11 +203,10 @@ column 7.30 1.85 19.4
 
 # gl: mlr as a diode and ml's gates on metal1, mpl's drain over metal4
 diode $mlr 0
-rect m1 10.92 3.74 11.15 5.15
-rect m1 9.9 4.75 12.4 5.15
+rect m1 9.9 3.8 12.4 4.2
 gatebar $ml
-via1 10.05 4.95
-column 10.05 4.95 8.65
+via1 10.05 4.0
+column 10.05 4.0 8.65
 stack 10.05 8.65 2 4
 via1 6.02 11.45
 column 6.02 8.65 11.45
