@@ -227,3 +227,52 @@ The wake excursion of the local cascode bias
 The start-up curves of the drawn channel show out running to 1.73 to 2.39 V for 84 to 120 ns when power-down is released, then down to 0 V, before it settles about 0.3 us later (``make curves``, extracted channel and bias, five corners); with the shared vb_nc the peak had been 1.15 V at ss_hot and under 1 V elsewhere.
 The local cascode bias has M4L behind MPD, so in power-down CNL discharges from 1.30 to 0.48 V (a copy of the ``startup`` deck at tt on the schematic, saving the node). On release M2's gate is near its threshold with v1 at 0 V, M2 barely conducts while M4L's 12 uA recharges CNL, and M3 and M4 pull v2 to vdda.
 Not mended yet: M4L's source moves ahead of MPD so that M2's gate stays biased in power-down, at about 12 uA more per channel in power-down; the ``startup`` row is met and no row limits the excursion.
+
+Recovery from a transmit pulse
+------------------------------
+
+Without a clamp, ``overload`` (100 uA for 100 ns, once into in and once out of it) gave 308 to 374 ns after the pulse into in and 199 to 248 ns after the pulse out of it on the extracted channel, with in at 3.6 to 3.9 V and at -1.05 to -1.18 V.
+Once fo reaches the bottom or the top of its range the loop opens, and in returns only through Rf.
+``ruftia_clamp`` now holds in between 0.19 and 1.51 V over the corners, and ``overload`` gives at most 136 ns (ff_hot, pulse into in).
+
+Clamp offsets from a current through rppd
+-----------------------------------------
+
+The first clamp set its offsets by a 1/100 copy of M4's current through rppd. On copies of the clamp bench (runs outside the project's benches) the lower offset was 0.40 V at ss_hot, 0.46 V at ff_hot and 0.49 V at ss_cold, because the resistor corner made it smallest at ss_hot, where the leakage at rest is highest, and largest at ff_hot, where the recovery is slowest.
+The offsets now come from a divider across the copy of rest (y = r (RH + RL + RB) / (RL + RB)), so they follow the level of rest, which is higher at ss than at ff, and not the resistor corner.
+
+The rest copy on a narrow finger
+--------------------------------
+
+A single 3 um finger at M1's current density sits 28 to 45 mV below M1's 15 um fingers over the corners (a DC sweep of both devices at each corner), because the threshold of a narrow device is lower.
+M1R is one 4 um finger at about 20 uA, with its drain held near 0.25 V by MRC, and sits within 15 mV of rest.
+
+Power-down of the clamp
+-----------------------
+
+With its current sources switched at vdda, y fell to vssa in power-down while in stayed near rest, so MH, whose well is y, pulled in down to 0.39 V, and out ran to 2.07 V at tt and 2.40 V at ff_cold when the channel woke (copies of the ``startup`` deck on the schematic), against the 1.45 V of ``wake_output``.
+Left on, the clamp's 32 uA would have put the supply in power-down above its 200 uA row.
+The reference is now opened at its bottom (MSW), so y and gh float up to vdda and hold MH off, MLD holds gl low, and the clamp draws about 1.1 uA in power-down (MPL into MLD, ``clamp``). ``startup`` gives at most 1.16 V on wake (ss_hot) and ``testmode`` at most 185 uA in power-down (ff_cold).
+
+Noise of the clamp
+------------------
+
+With ML at 12 um and MH at 20 um (11 fF on in), copies of the ``noise`` deck at ss_hot with and without the clamp (schematic) gave 0.40 % more noise power, against the 0.3 % that the clamp may take.
+8.7 fF of plain capacitance on in alone costs 0.2 %, since it joins Ctot in the amplifier's current-noise term, and the leakage at rest costs about 0.16 % a nA.
+A first bias from the channel's filtered vb_p had hidden both, because the clamp's gates loaded that line and lowered the noise on M4's gate by more.
+ML and MH are now 4 and 8 um (3.8 to 4.2 fF extracted, ``clamp``) and the clamp's current sources hang on the vb_p trunk. ``noise`` on the extracted channel gives 0.5325 pA/rtHz at ss_hot against 0.5319 before the clamp was drawn, 0.23 % of the noise power; with the clamp's two devices cut from in on a copy of that deck, 0.5320, so 0.17 % is the devices and the rest the longer in wire.
+The divider's resistors made noiseless on a copy of the deck (schematic) change the noise power by 0.002 %.
+
+Recovery tail after a pulse out of in
+-------------------------------------
+
+On the extracted channel out undershoots its rest by about 17 mV after the pulse out of in and creeps back over about 100 ns, so ``overload`` gives 134 ns at ss_hot against 100 ns on the schematic.
+While M1 is off, v3 runs to vdda and kicks the channel's local vb_p through M4, and the line then recovers through its 64 kOhm and 2.5 pF (21 mV at ss_hot on a copy of the deck with the line saved, schematic). In drifts with it by about 13 mV, and its capacitance discharges through Rf.
+Not mended: the row is met, and the filter is part of the channel's bias path, not of the clamp.
+
+Drawing the clamp
+-----------------
+
+The clamp sits in the free column left of the core above the injector, under the three metal3 lines that bring connect, connect_b and step down to the injector, so its own metal3 stays clear of them and its nets meet on metal4 tracks between the nmos and pmos rows.
+The well ties first stood 0.21 um from MP's thick oxide (TGO.b), the joiner of ML's vdda strips 0.18 um from the vssa rail where a line longer than 1 um needs 0.22 um (M1.e), and the via that ``gatevia`` puts over a strip was left without its metal2 column under MRC (M2.d).
+In the channel, ML's vdda stack stood 0.2 um from the in column that now runs up to the clamp (M2.b).
