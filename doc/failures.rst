@@ -267,7 +267,7 @@ Recovery tail after a pulse out of in
 -------------------------------------
 
 On the extracted channel out undershoots its rest by about 17 mV after the pulse out of in and creeps back over about 100 ns, so ``overload`` gives 134 ns at ss_hot against 100 ns on the schematic.
-While M1 is off, v3 runs to vdda and kicks the channel's local vb_p through M4, and the line then recovers through its 64 kOhm and 2.5 pF (21 mV at ss_hot on a copy of the deck with the line saved, schematic). In drifts with it by about 13 mV, and its capacitance discharges through Rf.
+While M1 is off, v3 runs to vdda and kicks the channel's local vb_p through M4, and the line then recovers through its 64 kOhm and 2.5 pF (21 mV at ss_hot on a copy of the deck with the line saved, schematic). The level of in drifts with it by about 13 mV, and the input capacitance discharges through Rf.
 Not mended: the row is met, and the filter is part of the channel's bias path, not of the clamp.
 
 Drawing the clamp
