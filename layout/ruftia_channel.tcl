@@ -61,13 +61,16 @@ pin in m2 21.5 0 21.9 0.4
 rect m1 21.4 18.7 27.08 19.3
 
 # the input clamp above the injector, on the same column; vdda from the riser on its left, vssa from
-# the left edge, pd from its shifter's column above the core and vb_p from the trunk
+# the left edge, pd on metal3 over the vb_p band from its shifter's column and vb_p from the trunk
 rect m2 21.5 20.55 21.9 28.85
 rect m4 6.3 27.53 7.7 27.93
 rect m1 1.2 26.5 7.5 27.3
 stack 1.5 26.9 1 5
 topvia 1.5 26.9
-rect m2 8.1 90.9 8.4 194.2
+rect m2 8.1 90.9 8.4 91.5
+stack 8.25 91.3 2 3
+rect m3 8.1 91.3 8.4 194.2
+stack 8.25 194 2 3
 rect m2 8.1 193.8 45.4 194.2
 stack 45.2 194 2 3
 rect m2 11.59 90.9 11.89 126.8
