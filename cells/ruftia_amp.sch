@@ -82,6 +82,6 @@ T {2 pf holds the gate of m2 against its own drain} 960 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1050 0 0 {name=MPB l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -1080 0 1 {name=l43 lab=pd_gate}
 C {devices/lab_pin.sym} 580 -1050 0 0 {name=l44 lab=pd}
-C {devices/lab_pin.sym} 620 -1020 0 1 {name=l45 lab=pd}
+C {devices/lab_pin.sym} 620 -1020 0 1 {name=l45 lab=vssa}
 C {devices/lab_pin.sym} 620 -1050 0 1 {name=l46 lab=vdda}
-T {diode across rpd, pulls the gate of mpd down within ns of a wake and is off once it has settled} 660 -1060 0 0 0.2 0.2 {}
+T {20u, pulls the gate of mpd to vssa as soon as pd falls, so the amplifier is up before fo and in are pulled down; off once rpd has taken the gate below its threshold} 660 -1060 0 0 0.2 0.2 {}

@@ -266,7 +266,7 @@ A later reading of the start-up curves (``make curves``, extracted channel and b
    * - C1-a
      - In power-down the local cascode-bias node falls from 1.30 to 0.48 V (schematic, tt), since M4L sits behind MPD. On release M2 stays nearly off until M4L has recharged CNL, v2 rises to vdda, and out runs to the follower's top (1.73 to 2.39 V over the corners) for 84 to 120 ns, then down to 0 V, before it settles in about 0.3 us. Before C1 the peak was 1.15 V at ss_hot and under 1 V elsewhere.
      - Minor for the specification, serious for a scanner that reads out while another channel wakes
-     - Mended. M4L's source is ahead of MPD, so M2's gate stays biased through power-down (15 uA more in power-down, 184 uA at ff_cold against 200 uA), and a PMOS diode across MPD's gate filter turns the amplifier on within about 10 ns of the release, before fo and in are pulled down (``doc/failures.rst``). Row ``wake_output`` holds out at or below 1.45 V while the channel wakes; it peaks at 0.72 to 1.15 V over the corners (``startup``).
+     - Mended. M4L's source is ahead of MPD, so M2's gate stays biased through power-down (about 12 uA more in power-down, 183 uA at ff_cold against 200 uA), and a PMOS (MPB) pulls MPD's filtered gate to vssa as soon as pd falls, so the amplifier is on before fo and in are pulled down (``doc/failures.rst``). Row ``wake_output`` holds out at or below 1.45 V while the channel wakes; it peaks at 0.72 to 1.01 V over the corners (``startup``).
 
 The reviewer also estimated, without deciding it, that waking one channel lifts a receiving channel's out by 0.7 to 1.2 mV through the shared vb_p trunk, against the tile's 1 mV row, which its transient must decide.
 

@@ -229,8 +229,10 @@ M4L sat behind MPD, so in power-down CNL discharged from 1.30 to 0.48 V (a copy 
 M4L's source now sits on vdda ahead of MPD, so M2's gate stays biased in power-down, at about 12 uA more supply current in power-down.
 Without MPD's drop in its source the 6 um M4L carried about a fifth more current, v1 rose from 0.46 to 0.54 V at ff_hot (``bias``), M2 left saturation earlier at the bottom of the swing, and ``thd`` fell from -53.8 to -50.9 dB there. M4L is now 5 um, which puts v1 at 0.44 V at ff_hot and 0.45 V at ss_cold, and ``thd`` at -54.1 dB at ff_hot.
 That alone took the peak at tt only from 2.06 to 1.82 V. MPD's gate follows pd through its 100 kOhm and 2 pF filter, so the amplifier came up about 50 ns after the release, while the follower's sink and the closing out gate had already pulled fo down and, through Cf and Rf, in with it to 0.63 V; M1 was then nearly off and v2 ran to 2.7 V once MPD conducted.
-A PMOS diode (MPB, 20 um) across RPD now pulls MPD's gate down within about 10 ns of the release and is off once the filter has settled, since its gate and drain sit on pd and its source on the gate node.
-out now peaks at 0.72 to 1.15 V while the channel wakes (row ``wake_output``, at most 1.45 V, worst at ss_hot) and settles within 10 mV 64 to 357 ns after the release (``signoff sim signoff/ruftia.toml startup --samples 0``, extracted channel and bias).
+A PMOS diode (MPB, 20 um) across RPD, its gate and drain on pd, then pulled MPD's gate down within about 10 ns of the release, and out peaked at 0.72 to 1.15 V.
+With the larger vb_p filter and the input clamp the peak rose to 1.43 V at ss_hot, 0.02 V under the row, because MPB discharged CPD through the pd shifter's weak output and the amplifier still came up 16 ns after fo and in had been pulled down (a copy of the ``startup`` deck at ss_hot on the schematic, saving the nodes).
+MPB's drains now go to vssa with its gate on pd, so CPD discharges through MPB alone once pd falls past MPD's threshold, and the shifter drives only MPB's gate. It is off in power-down, since its gate is then at vdda, and once settled, since RPD holds the gate node at pd.
+out now peaks at 0.72 to 1.01 V while the channel wakes (row ``wake_output``, at most 1.45 V, worst at ss_hot; ``signoff sim signoff/ruftia.toml startup --samples 0``, extracted channel and bias).
 
 The vb_p filter against the bias settling
 -----------------------------------------

@@ -163,12 +163,12 @@ rect m2 23 [expr {$pdgate - 0.2}] 36.2 [expr {$pdgate + 0.2}]
 stack 23.2 $pdgate 2 3
 rect m3 23.0 $pdgate 23.4 $height
 pin pd m3 23.0 [expr {$height - 0.4}] 23.4 $height
-# diode across rpd left of mpd, sources to mpd's gate, gate and drains to the pd column
+
+# pull-down of mpd's gate left of mpd: sources to the gate, drains up to cnl's plate on vssa, gate on the pd column
 set mpb [device MPB sg13_hv_pmos 33 70 [dict merge $pmos {w 5 l 0.4 nf 4}]] ;# 20u, discharges cpd within ns of a wake
 set mpbgate [gates $mpb]
-foreach k {1 3} {
-    rect m1 [expr {[strip $mpb $k] - 0.13}] 72.3 [expr {[strip $mpb $k] + 0.13}] 72.7
-}
+strap $mpb {1 3} 68.5
+stack 33.0 68.5 2 5
 strap $mpb {0 2 4} 70 "" 37.7
 stack 37.5 70 2 3
 rect m3 37.3 70 37.7 [expr {$pdtop + 0.2}]
