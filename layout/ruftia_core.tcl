@@ -315,6 +315,26 @@ foreach first {2 60} {
 device CPD cap_cmim 19 103.5 {w 36.5 l 36.5 doports 0} ;# 2 pf to vdda
 device CCF cap_cmim 75 103.5 {w 36.5 l 36.5 doports 0} ;# 2 pf to vssa
 
+# mos capacitor on vb_nc in the free substrate under ccf, whose bottom plate is on vssa; gates
+# contacted below, fed by the vb_nc column above cnl, drains and sources up to a tap row
+set mcnl [device MCNL sg13_hv_nmos 89 103 [dict merge $nmos {w 36 l 4 nf 6 topc 0 botc 1}]] ;# 3.8 pf
+set feed [expr {103 - 18 - 0.26}]
+rect m1 [expr {[gate $mcnl 0] - 0.2}] [expr {$feed - 0.24}] [expr {[gate $mcnl 5] + 0.2}] [expr {$feed + 0.24}]
+rect m2 74.3 [expr {$feed - 0.2}] [expr {[gate $mcnl 0] + 0.2}] [expr {$feed + 0.2}]
+set gx [gate $mcnl 0]
+rect via1 [expr {$gx - 0.1}] [expr {$feed - 0.1}] [expr {$gx + 0.1}] [expr {$feed + 0.1}]
+rect m3 74.3 58.3 74.7 $feed
+stack 74.5 $feed 2 3
+box values 76um 122.3um 102.6um 122.6um
+sg13g2::subconn_draw
+rect m1 75.6 122.25 104.2 122.65
+foreach k {0 1 2 3 4 5 6} {
+    set sx [strip $mcnl $k]
+    rect m1 [expr {$sx - 0.13}] 120.9 [expr {$sx + 0.13}] 122.4
+}
+rect m4 103.8 85.4 104.2 122.45
+stack 104 122.45 1 4
+
 # pd into the first rpd bar, pd_gate from the last one to cpd and the mpd gate
 rect m3 1.8 125.1 23.4 125.5
 rect m3 1.8 $high 2.2 125.5
