@@ -134,6 +134,14 @@ foreach x {42 50} {
 }
 rect m4 24 80.5 88 81.6
 
+# vdda sheet between the pmos group and cnl's bottom plate on vssa, since every fF from the gates
+# of m4 and m3 to vssa moves them against vdda; two halves for the slit rule, open at mpb's stack
+rect m4 26 38 45.8 67.7
+rect m4 26 69.3 45.8 80.6
+rect m4 26 67.7 32.2 69.3
+rect m4 33.8 67.7 45.8 69.3
+rect m4 46.2 38 66 80.6
+
 # v2 trunk between the groups, to m3, the follower gate and cc
 rect m4 33 22.7 79 23.5
 stack 50 31.5 2 3
@@ -193,12 +201,21 @@ stack $gx 26.9 2 3
 rect m2 [expr {$gx - 0.2}] 26.7 98.2 27.1
 
 # vb_p leaves on the right edge, short, since its line is filtered beside the core and every fF to
-# vssa on the filtered side moves the gate of m4 against vdda; vb_pc, fo, vb_n and pd_b rise to the top
+# vssa on the filtered side moves the gate of m4 against vdda; metal1 under it and metal2 beside it
+# on vdda keep its fringe off the substrate. vb_pc, fo, vb_n and pd_b rise to the top
 set gx [gate $m4 39]
 stack $gx $vbp 1 2
 rect m2 [expr {$gx - 0.2}] [expr {$vbp - 0.2}] $width [expr {$vbp + 0.2}]
 pin vb_p m2 [expr {$width - 0.4}] [expr {$vbp - 0.2}] $width [expr {$vbp + 0.2}]
-rect m1 72.9 [expr {$vbp - 0.35}] 104.4 [expr {$vbp + 0.35}] ;# vdda under it from the well ring, not the substrate
+rect m1 72.9 [expr {$vbp - 1.0}] 104.4 [expr {$vbp + 1.0}]
+foreach side {-1 1} {
+    set near [expr {$vbp + $side * 0.45}]
+    set far [expr {$vbp + $side * 0.85}]
+    rect m2 73.5 [expr {min($near, $far)}] 104.4 [expr {max($near, $far)}]
+    for {set x 74} {$x < 104} {incr x 5} {
+        rect via1 [expr {$x - 0.1}] [expr {($near + $far) / 2 - 0.1}] [expr {$x + 0.1}] [expr {($near + $far) / 2 + 0.1}]
+    }
+}
 set gx [gate $m3 39]
 stack $gx $vbpc 1 2
 rect m2 [expr {$gx - 0.2}] [expr {$vbpc - 0.2}] 92.5 [expr {$vbpc + 0.2}]
