@@ -302,3 +302,21 @@ Drawing the clamp
 The clamp sits in the free column left of the core above the injector, under the three metal3 lines that bring connect, connect_b and step down to the injector, so its own metal3 stays clear of them and its nets meet on metal4 tracks between the nmos and pmos rows.
 The well ties first stood 0.21 um from MP's thick oxide (TGO.b), the joiner of ML's vdda strips 0.18 um from the vssa rail where a line longer than 1 um needs 0.22 um (M1.e), and the via that ``gatevia`` puts over a strip was left without its metal2 column under MRC (M2.d).
 In the channel, ML's vdda stack stood 0.2 um from the in column that now runs up to the clamp (M2.b).
+
+Noise margin at ff_hot
+----------------------
+
+``noise_ratio`` was met with almost no room for the switches that the modes add: 1.0996 at ff_hot on the extracted channel and 1.104 on the schematic (``signoff sim signoff/ruftia.toml noise --corner ff_hot``, with and without ``--schematic``).
+The device contributions of a copy of that deck at ff_hot (runs outside the project's benches) put M4L, M2L and RNL at 2.0 % of the input noise power on the schematic, and M4L alone at 2.3 % on the extracted channel.
+Their noise sits on vb_nc, which CNL alone held at 5 MHz, and v1 follows it into in through M1's gate-drain capacitance.
+On the same copies, half the current in M4L with RNL doubled and M2L halved gave 1.099, and MPD at twice its width 1.108, because the smaller drop in M4's source raised the branch current and M4 and the vb_p filter gained more noise than MPD lost.
+MCNL, an nmos capacitor of 864 um2 (3.8 pF) from vb_nc to vssa in the free substrate under CCF, whose bottom plate is on vssa, now holds the node beside CNL.
+v1 stays at 0.44 V at ff_hot and 0.45 V at ss_cold (``bias``), and ``noise`` gives 1.070 to 1.086 over the five corners on the extracted channel and 1.095 at ff_hot on the schematic.
+
+The larger capacitance first cost supply rejection, 37.7 dB up to 5 MHz and 28.0 dB at 15 MHz at ss_hot against 38.7 and 28.5 dB before (``psrr``, extracted channel and bias).
+With CNL alone, the ripple that M4L and its capacitance to vdda left on vb_nc partly cancelled the path through M4, and 1 nF on vb_nc on a copy of the deck gave 36.9 dB.
+The core now has a vdda sheet in metal4 between the pmos group and CNL's bottom plate, which is on vssa, and metal1 and metal2 on vdda under and beside the vb_p line to its pin. The core's vb_p then carries 0.6 fF to vssa instead of 5.8 fF, and ``psrr`` gives 38.8 and 28.9 dB at ss_hot and more than before at every other corner.
+
+The stiffer vb_nc also costs phase margin. ``loop`` gives 58.3 deg at ss_hot against 62.0 deg before, because v2's swing had reached vb_nc through M2's gate-drain capacitance and 6 fF of wiring and came back to in through v1 as a small feedback capacitance.
+On a copy of the deck 2.2 fF from v2 to in gave 60.4 deg for 4 % less bandwidth at ff_hot. Nothing was added for it, since the row keeps 3.3 deg.
+The figures above come from ``signoff sim signoff/ruftia.toml noise ac loop thd startup overload psrr inject testmode --samples 0`` on the extracted channel and bias.
