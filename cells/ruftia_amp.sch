@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 920 170 0 1 {name=l47 lab=vssa}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l48 lab=vb_nc}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l49 lab=vssa}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l50 lab=vssa}
-T {3.8 pf beside cnl in free substrate under ccf: at 5 mhz cnl alone left the noise of m4l, m2l and rnl at 2 % of the input noise power at ff_hot, and 0.3 % with this} 960 190 0 0 0.2 0.2 {}
+T {3.8 pf beside cnl in the free substrate under ccf, takes the noise of m4l, m2l and rnl from 2 % to 0.3 % of the input noise power at ff_hot} 960 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1050 0 0 {name=MPB l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -1080 0 1 {name=l43 lab=pd_gate}
 C {devices/lab_pin.sym} 580 -1050 0 0 {name=l44 lab=pd}

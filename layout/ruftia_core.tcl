@@ -201,8 +201,8 @@ stack $gx 26.9 2 3
 rect m2 [expr {$gx - 0.2}] 26.7 98.2 27.1
 
 # vb_p leaves on the right edge, short, since its line is filtered beside the core and every fF to
-# vssa on the filtered side moves the gate of m4 against vdda; metal1 under it and metal2 beside it
-# on vdda keep its fringe off the substrate. vb_pc, fo, vb_n and pd_b rise to the top
+# vssa on the filtered side moves the gate of m4 against vdda, so metal1 under it and metal2 beside
+# it on vdda keep its fringe off the substrate; vb_pc, fo, vb_n and pd_b rise to the top
 set gx [gate $m4 39]
 stack $gx $vbp 1 2
 rect m2 [expr {$gx - 0.2}] [expr {$vbp - 0.2}] $width [expr {$vbp + 0.2}]
@@ -332,8 +332,8 @@ foreach first {2 60} {
 device CPD cap_cmim 19 103.5 {w 36.5 l 36.5 doports 0} ;# 2 pf to vdda
 device CCF cap_cmim 75 103.5 {w 36.5 l 36.5 doports 0} ;# 2 pf to vssa
 
-# mos capacitor on vb_nc in the free substrate under ccf, whose bottom plate is on vssa; gates
-# contacted below, fed by the vb_nc column above cnl, drains and sources up to a tap row
+# mos capacitor on vb_nc under ccf
+# ccf's bottom plate is on vssa, so nothing on vdda lies over these gates
 set mcnl [device MCNL sg13_hv_nmos 89 103 [dict merge $nmos {w 36 l 4 nf 6 topc 0 botc 1}]] ;# 3.8 pf
 set feed [expr {103 - 18 - 0.26}]
 rect m1 [expr {[gate $mcnl 0] - 0.2}] [expr {$feed - 0.24}] [expr {[gate $mcnl 5] + 0.2}] [expr {$feed + 0.24}]
@@ -342,6 +342,8 @@ set gx [gate $mcnl 0]
 rect via1 [expr {$gx - 0.1}] [expr {$feed - 0.1}] [expr {$gx + 0.1}] [expr {$feed + 0.1}]
 rect m3 74.3 58.3 74.7 $feed
 stack 74.5 $feed 2 3
+
+# its drains and sources to a tap row and the vssa column at the edge
 box values 76um 122.3um 102.6um 122.6um
 sg13g2::subconn_draw
 rect m1 75.6 122.25 104.2 122.65
