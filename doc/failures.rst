@@ -320,3 +320,12 @@ The core now has a vdda sheet in metal4 between the pmos group and CNL's bottom 
 The stiffer vb_nc also costs phase margin. ``loop`` gives 58.3 deg at ss_hot against 62.0 deg before, because v2's swing had reached vb_nc through M2's gate-drain capacitance and 6 fF of wiring and came back to in through v1 as a small feedback capacitance.
 On a copy of the deck 2.2 fF from v2 to in gave 60.4 deg for 4 % less bandwidth at ff_hot. Nothing was added for it, since the row keeps 3.3 deg.
 The figures above come from ``signoff sim signoff/ruftia.toml noise ac loop thd startup overload psrr inject testmode --samples 0`` on the extracted channel and bias.
+
+Columns over the pmos capacitor
+-------------------------------
+
+With the input clamp and the larger vb_p filter, the injected area read 2.0 to 2.3 % above Cinj Vstep Tz on the extracted channel against 0.47 % on the schematic (``inject`` at tt).
+On a copy of the deck at tt, taking out every coupling capacitance into in and into the injector's top plate left 1.86 %, so the charge did not reach in directly.
+The filtered vb_p line carried 0.46 to 1.3 fF from each column that crosses the band above the core (step, connect, connect_b, pd, fo, fb and the pd shifter's output), most of it where the columns run along MC's poly fingers. A step of 3.3 V on the step column put about 1.5 fC on the line, which M4 turned into a tail of about 200 ns inside the integration window.
+An m2 sheet on vdda now covers MC and its gate strap, tied to the capacitor's own strips. The couplings fell to 0.03 fF for step, connect and fb and 0.19 fF for fo, the injected area reads 0.89 to 1.14 % above over the five corners, and the filtered line's capacitance to vssa fell from 9.5 to 5.8 fF.
+That also closed the supply-rejection aim: ``psrr`` gives 40.5 dB up to 5 MHz and 30.4 dB at 15 MHz at ss_hot, its worst corner (``signoff sim signoff/ruftia.toml psrr inject --samples 0``, extracted channel and bias), and the two rows left ``signoff/pending``.

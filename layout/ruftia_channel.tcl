@@ -327,10 +327,17 @@ for {set k 0} {$k <= 54} {incr k} {
     rect m1 [expr {$sx - 0.13}] 133.0 [expr {$sx + 0.13}] 135.4
 }
 set mcgate [gates $mc]
-rect m2 [expr {[gate $mc 0] - 0.2}] [expr {$mcgate - 0.2}] 140.7 [expr {$mcgate + 0.2}]
-foreach k {0 10 20 30 40 50 53} {
-    set gx [gate $mc $k]
-    rect via1 [expr {$gx - 0.1}] [expr {$mcgate - 0.1}] [expr {$gx + 0.1}] [expr {$mcgate + 0.1}]
+rect m1 [expr {[gate $mc 53] + 0.2}] [expr {$mcgate - 0.24}] 140.7 [expr {$mcgate + 0.24}]
+
+# vdda shield over the gates and their strap, on the capacitor's own strips, since the control and
+# signal columns that cross the band coupled up to 0.6 fF each into the filtered line
+foreach {left right} {5.0 52.8 54.0 140.0} {
+    rect m2 $left 134.9 $right [expr {$mcgate + 0.8}]
+}
+for {set k 0} {$k <= 54} {incr k 4} {
+    set sx [strip $mc $k]
+    if {$sx > 52.6 && $sx < 54.2} continue
+    rect via1 [expr {$sx - 0.1}] [expr {$mcgate - 0.76}] [expr {$sx + 0.1}] [expr {$mcgate - 0.56}]
 }
 
 # the two plates, beside the supply column on metal5, bottom plates to vdda and one topmetal1
@@ -341,14 +348,14 @@ stack 30 133.15 1 5
 stack 85 133.15 1 5
 rect m6 5.0 133.8 134.0 149.2
 topvia 53.4 $mcgate
-stack 53.4 $mcgate 2 5
+stack 53.4 $mcgate 1 5
 
 # vdda for the band from the strap below
 rect m1 89.85 130.05 90.15 133.3
 supply 90 130.2
 
 # the filtered line down the right side to the core's pin, over metal1 on vdda
-stack 140.5 $mcgate 2 3
+stack 140.5 $mcgate 1 3
 rect m3 140.3 58.76 140.7 $mcgate
 stack 140.5 58.76 2 3
 rect m1 139.9 59.6 141.1 133.35

@@ -14,15 +14,17 @@ ROWS = [
     ("Peaking", "ac", "peaking_db", "dB", "high"),
     ("Loop phase margin", "loop", "pm_deg", "deg", "low"),
     ("Input current noise at 5 MHz", "noise", "in_5meg_pa", "pA/rtHz", "high"),
+    ("Input noise at 5 MHz against sqrt(4kT/Rf)", "noise", "noise_ratio", "times", "high"),
     ("THD, 1 Vpp at 3 MHz", "thd", "thd_db", "dB", "high"),
     ("Injected area against Cinj Vstep Tz", "inject", "area_error_pct", "%", "far"),
     ("Power", "startup", "power_mw", "mW", "high"),
     ("Start-up, the later of ramp and release", "startup", "settle_us", "us", "high"),
+    ("Highest out while the channel wakes", "startup", "wake_out_max_v", "V", "high"),
     ("Supply rejection at 100 kHz", "psrr", "psrr_100k_db", "dB", "low"),
     ("Supply rejection at 1 MHz", "psrr", "psrr_1meg_db", "dB", "low"),
     ("Supply rejection at 5 MHz", "psrr", "psrr_5meg_db", "dB", "low"),
     ("Supply rejection at 15 MHz", "psrr", "psrr_15meg_db", "dB", "low"),
-    ("Recovery from ten times full scale", "overload", "recovery_ns", "ns", "high"),
+    ("Recovery from 100 uA for 100 ns, either polarity", "overload", "recovery_ns", "ns", "high"),
 ]
 
 
