@@ -219,7 +219,7 @@ The drawn channel gives 36.0 dB up to 5 MHz and 26.5 dB at 15 MHz at ss_hot (38.
 On copies of the ``psrr`` deck at ss_hot (runs outside the project's benches), holding the core's local vb_p to vdda with 1 uF gave 43.3 and 32.1 dB, the local vb_pc 42.6 and 30.7 dB, and both with vb_n 52.5 and 33.6 dB; holding the trunk lines instead changed under 0.4 dB, and twice the local vb_p capacitor gave 38.2 and 28.5 dB.
 The local vb_pc node carries 8.5 fF to vssa, 7.0 fF of it in the core's own wiring of M3's gates, against 3 pF to vdda, and vb_p carries 3.5 fF against 2.5 pF.
 The schematic, which has none of that wiring, gives 40.2 and 29.96 dB at ss_hot.
-Not mended yet: both gate lines want a vdda shield under their wiring in the core and larger local capacitors; rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz`` stand in ``signoff/pending`` with these figures.
+The notes below on the larger vb_p filter, the noise margin at ff_hot and the columns over the pmos capacitor give the mend: a larger local vb_p capacitor, vdda shields beside the core's vb_p line and under the cascode bias, and a vdda sheet over the filter's pmos capacitor.
 
 The wake excursion of the local cascode bias
 --------------------------------------------
@@ -244,7 +244,7 @@ RP is now a 130 Ohm link and the line has fifteen 8 pF plates on the replica's g
 Most of the local capacitance is a pmos capacitor (MC) in a band above the core, because below threshold it holds about half of its capacitance, so the line carries less charge at start-up than a cap_cmim of the same value; 1.5 nV/rtHz that way still took 2.45 us.
 The filter is 16 kOhm with MC, CP1, CP2 and CP3, 12.5 pF with M4's gate, which puts 3.2 nV/rtHz on the gate at ss_hot, and ``bias`` settles in 1.81 us at ss_cold on the extracted blocks.
 The vb_p path is 4.7 % of the input noise power at ss_hot, from a copy of ``noise`` with the four bars of RP made noiseless, against the plan's 0.7 %, and ``noise`` gives 1.082 to 1.094 times sqrt(4kT/Rf) over the five corners (``noise_ratio``).
-Not mended yet: the rest of the plan's 1.5 nV/rtHz needs a generator whose vb_p line settles sooner at the same line noise.
+The plan's 1.5 nV/rtHz on M4's gate is not reached; it needs a generator whose vb_p line settles sooner at the same line noise. The noise row that it serves, ``noise_ratio``, is met at every corner.
 
 Supply rejection with the larger vb_p filter
 --------------------------------------------
@@ -252,7 +252,7 @@ Supply rejection with the larger vb_p filter
 With the vb_p filter above, ``psrr`` gives 38.0 dB up to 5 MHz and 27.8 dB at 15 MHz at ss_hot, and 40.5 and 29.9 dB at tt, from 36.5 and 26.5 dB at ss_hot before.
 On a copy of the deck at ss_hot with the extracted filter, the larger capacitance alone gave 40.7 and 30.2 dB, but the drawn line carries 14.8 fF to vssa against 3.5 fF before. Magic gives the poly heads of MC's 54 gates to the substrate although they lie over its n-well, and taking the line back to 3.5 fF on a copy gave 40.2 and 29.6 dB.
 Moving 5.8 fF of the local vb_pc's wiring from vssa to vdda, as a shield under M3's gate line would, added 0.2 dB at 5 MHz and at 15 MHz on the same copy. A 6 pF local vb_pc capacitor added 1.9 dB at 15 MHz but slowed ``bias`` to 2.56 us at ss_cold, and four times vb_n's capacitor changed nothing.
-Not mended yet: MC wants fewer and wider fingers, or its poly heads counted to its well, and the core's vb_pc line its shield; rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz`` stand in ``signoff/pending`` with these figures.
+Most of that capacitance turned out to be the columns crossing MC rather than its poly heads; the note on the columns over the pmos capacitor below gives the mend.
 
 Recovery from a transmit pulse
 ------------------------------
