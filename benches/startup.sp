@@ -2,7 +2,6 @@ ruftia start-up from a supply ramp, with a late reference and from power-down
 .include $ROOT/spice/ruftia_channel.spice
 .include $ROOT/spice/ruftia.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vblock=0.75
 .option method=gear reltol=1e-4
 
 * supplies ramp together over 1 us, the reference is steady in the first run
@@ -20,14 +19,17 @@ vte te 0 0
 vinj inj 0 0
 vstep step 0 0
 
-* the cmut has no dc path, so its dc block starts at the operating point of in, while
-* every other node starts from zero with the supplies
+* every node starts from zero with the supplies; the cmut has no dc path, so its dc block
+* tracks a buffered copy of in through 0.1 ohm until 9 us, ahead of the power-down at 10 us
 iin 0 in dc 0
 ccmut in 0 100f
 rcmut in cmut_dc 200k
 cblock cmut_dc 0 100n
 cpad in 0 1.5p
-.ic v(cmut_dc)={vblock}
+eprecharge precharge 0 in 0 1
+sprecharge precharge cmut_dc hold 0 precharge_switch
+vhold hold 0 pwl(0 1 9u 1 9.01u 0)
+.model precharge_switch sw vt=0.5 ron=0.1 roff=1e12
 
 xdut in out tbus iref pd oe te inj step vddd vdda 0 ruftia
 rload out 0 10k
@@ -37,10 +39,6 @@ cbus tbus 0 5p
 
 .control
 set num_threads=1
-op
-let vblock = v(in)
-alterparam vblock = $&vblock
-reset
 save v(out) i(vdda) i(vddd) v(vdda) v(vddd)
 tran 2n 24u 0 10n uic
 set wr_singlescale

@@ -270,6 +270,52 @@ A later reading of the start-up curves (``make curves``, extracted channel and b
 
 The reviewer also estimated, without deciding it, that waking one channel lifts a receiving channel's out by 0.7 to 1.2 mV through the shared vb_p trunk, against the tile's 1 mV row, which its transient must decide.
 
+Review of the repairs and the modes
+-----------------------------------
+
+Before the tile, the plan mends the drawn channel's noise, supply rejection, wake and overload, and later adds a low-gain and a low-power mode.
+That part of the plan was read by one reviewer with no part in it, by hand calculation and without simulation.
+The channel carries the repairs below. The modes are not built yet, so their findings stay open with their rows in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The loop's margin is the lead of the feedback zero at the crossover, so halving the branch current in low power moves the crossover to 35 to 45 MHz and leaves 47 to 54 deg and 1.4 dB of peaking at ss_hot.
+     - Serious
+     - Open until the modes are built: the crossover is to be held at 60 to 76 MHz in low power by switching part of CC off, or by switching in more feedback capacitance. The normal mode now starts from 58.2 deg at ss_hot, 3.8 deg less than before the vb_nc capacitor of P3 was added.
+     - The loop and peaking rows of both low-power modes, in ``signoff/pending``.
+   * - P2
+     - No clamp across the feedback network fits 100 uA at 0.6 V and 0.15 uA at 0.5 V between fo and in over temperature.
+     - Serious
+     - ``ruftia_clamp`` acts on in against a copy of in's rest level (M1R at M1's current density), through a PMOS above a level about 0.24 to 0.31 V over rest and an NMOS below a level about 0.27 to 0.35 V under it. Its capacitance on in is 3.8 to 4.2 fF and its leakage at rest 0.6 nA at ss_hot and 3.9 nA at ff_hot. It is off in power-down.
+     - Row ``overload_recovery`` (100 uA for 100 ns of either polarity, at most 150 ns): 90 to 132 ns over the corners, against 308 to 374 ns without the clamp. Rows ``thd`` and ``thd_low`` at ff_hot (-56.1 dB). ``clamp_capacitance`` in ``signoff/ruftia_clamp.toml``.
+   * - P3
+     - The plan's allowances (vb_p path, mode switches, clamp) add up to 1.11 times the Rf floor at ss_hot, over the 1.10 row.
+     - Serious
+     - The vb_p filter is 16 kOhm with 12.5 pF, most of it a PMOS capacitor, and puts 3.2 nV/rtHz on M4's gate at ss_hot against the plan's 1.5, because a larger capacitor missed ``bias_settling``. Its share at ss_hot is 4.7 % of the input noise power against the plan's 0.7 %, and the clamp's 0.23 % against 0.3 %. The room was found in the core instead: a 3.8 pF MOS capacitor on vb_nc took the cascode bias's share at ff_hot from 2.0 % to 0.3 % (``doc/failures.rst``).
+     - Row ``noise_ratio`` (at most 1.10, Rf from the same corner's transimpedance at 1 MHz): 1.070 to 1.086 over the corners, 1.072 at ss_hot and 1.086 at ff_hot, which leaves about 1.6 % of noise power at ff_hot for the mode switches (0.5 % in the plan).
+   * - P4
+     - A high-value vb_p resistor with a start-up bypass leaves the line drifting for 2.6 to 5.3 us after a wake or a mode change.
+     - Serious
+     - The filter reaches its noise by capacitance and has no bypass.
+     - Rows ``wake_injection`` and ``second_injection`` from ``testmode``; the tester case that changes a mode and injects waits for the modes.
+   * - Minor
+     - The low-gain T switch's series resistance, the low-gain compensation capacitor's open plate, the mode-change bench's DC block, M4's transconductance within the ss_cold headroom, CI time with the modes.
+     - Minor
+     - Open until the modes are built.
+     - The modes' rows in ``signoff/pending``.
+
+The repairs that the plan asked for besides P1 to P4 are covered as follows.
+The wake (finding C1-a above) is held by row ``wake_output``.
+The supply rejection meets the plan's 40 dB up to 5 MHz and 30 dB at 15 MHz at every corner on the extracted channel (rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz``, 40.5 and 30.4 dB at ss_hot), once the vb_p filter's capacitor was covered by a vdda sheet and the core's vb_p and vb_nc were shielded toward vdda (``doc/failures.rst``).
+
 Crossings of the ranges
 -----------------------
 

@@ -329,3 +329,11 @@ On a copy of the deck at tt, taking out every coupling capacitance into in and i
 The filtered vb_p line carried 0.46 to 1.3 fF from each column that crosses the band above the core (step, connect, connect_b, pd, fo, fb and the pd shifter's output), most of it where the columns run along MC's poly fingers. A step of 3.3 V on the step column put about 1.5 fC on the line, which M4 turned into a tail of about 200 ns inside the integration window.
 An m2 sheet on vdda now covers MC and its gate strap, tied to the capacitor's own strips. The couplings fell to 0.03 fF for step, connect and fb and 0.19 fF for fo, the injected area reads 0.89 to 1.14 % above over the five corners, and the filtered line's capacitance to vssa fell from 9.5 to 5.8 fF.
 That also closed the supply-rejection aim: ``psrr`` gives 40.5 dB up to 5 MHz and 30.4 dB at 15 MHz at ss_hot, its worst corner (``signoff sim signoff/ruftia.toml psrr inject --samples 0``, extracted channel and bias), and the two rows left ``signoff/pending``.
+
+A start-up sample on a failed operating point
+---------------------------------------------
+
+``make mismatch`` gave one sample of ``startup`` at ss_cold whose out settled at 1.37 V instead of 0.89 V and ran to 1.74 V while the channel woke, above the 1.45 V of ``wake_output``.
+The bench charged the CMUT's DC block to the operating point of in before its transient, and in that sample the operating point stopped on a singular matrix at a node of the clamp's divider, fell back to gmin stepping and settled in the bias generator's zero-current state, with in at 0.6 mV. The block then pulled in through 200 kOhm and put 4.7 uA through Rf for the whole run.
+The transient itself started the generator as usual; only the initial charge of the block was wrong.
+``startup`` now charges the block from a buffered copy of in through 0.1 Ohm until 9 us, as ``typ`` and ``testmode`` do, and no longer runs an operating point. The nominal figures did not move (1.23 us and 0.91 V at ss_cold).
