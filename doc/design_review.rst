@@ -320,10 +320,11 @@ Crossings of the ranges
 -----------------------
 
 The five corners join each process with one supply end and one temperature end.
-``make crossings`` runs the block benches (``level``, ``outsw``, ``inject_block``, ``bias``) and the macro's shortest benches (``ac``, ``loop``, ``thd``) once, outside CI, on the drawn blocks as Magic extracts them (the channel and the bias generator in the macro's benches), at the crossings that the specification's ranges allow and no corner holds:
+``make crossings`` runs the block benches (``level``, ``outsw``, ``inject_block``, ``bias``, ``clamp``) and the macro's shortest benches (``ac``, ``loop``, ``thd``) once, outside CI, on the drawn blocks as Magic extracts them (the channel and the bias generator in the macro's benches), at the crossings that the specification's ranges allow and no corner holds:
 ss at 0 C with vdda 3.6 V and vddd 1.08 V (``--corner ss_cold --at vdd=3.6``, the shifters' and switches' worst case), ff at 85 C with vdda 3.0 V (``--corner ff_hot --at vdd=3.0``) and ss at 85 C with wcs passives (``--corner ss_cold --at temp=85``).
 Each process against the opposite passives is already a corner (ss_hot with bcs, ff_hot with wcs).
 Every row of those benches is met at every crossing, so none needed a mend or a row of its own.
+The figures below are from the run of the channel with its input clamp, its larger vb_p filter and the generator's fifteen plates.
 
 .. list-table::
    :header-rows: 1
@@ -334,52 +335,52 @@ Every row of those benches is met at every crossing, so none needed a mend or a 
      - ff, 85 C, vdda 3.0 V
      - ss, 85 C, wcs passives
    * - Transimpedance at 1 MHz (80 to 125 kOhm)
-     - 107.9 kOhm
-     - 109.3 kOhm
-     - 109.0 kOhm
+     - 107.8 kOhm
+     - 109.2 kOhm
+     - 108.9 kOhm
    * - Bandwidth (at least 15 MHz)
-     - 21.1 MHz
-     - 21.0 MHz
-     - 21.4 MHz
+     - 22.4 MHz
+     - 22.6 MHz
+     - 23.0 MHz
    * - Peaking (under 1 dB)
      - 0 dB
      - 0 dB
      - 0 dB
    * - Phase margin, worse of normal and bus mode (at least 55 deg)
-     - 68.7 deg
-     - 67.8 deg
-     - 67.2 deg
+     - 65.7 deg
+     - 64.6 deg
+     - 64.1 deg
    * - THD at out, 1 Vpp at 3 MHz (-40 dB, stretch -50 dB)
-     - -66.8 dB
-     - -54.6 dB
-     - -56.8 dB
+     - -69.8 dB
+     - -56.5 dB
+     - -57.5 dB
    * - THD at fo
-     - -67.1 dB
-     - -54.3 dB
-     - -64.6 dB
+     - -71.1 dB
+     - -56.3 dB
+     - -67.0 dB
    * - THD over 20 mismatch samples, worst (-40 dB)
-     - -66.5 dB
-     - -54.2 dB
-     - -56.6 dB
+     - -69.7 dB
+     - -55.9 dB
+     - -57.4 dB
    * - fo against in (within 10 mV)
-     - 0.000001 mV
-     - 0.0006 mV
-     - 0.00002 mV
+     - 0.002 mV
+     - -0.11 mV
+     - -0.0001 mV
    * - Bias settling, latest of three ramps (at most 2 us)
-     - 1.82 us
-     - 1.80 us
-     - 1.99 us
+     - 1.73 us
+     - 1.68 us
+     - 1.91 us
    * - Bias start-up path at the operating point (at most 1 nA)
-     - under 1e-20 nA
-     - under 1e-11 nA
-     - under 1e-14 nA
+     - under 1e-21 nA
+     - under 1e-10 nA
+     - under 1e-13 nA
    * - Bias lines after any ramp (within 1 mV)
      - 0.005 mV
      - 0.005 mV
      - 0.003 mV
    * - Noise on vb_p at 5 MHz (at most 1.5 nV/rtHz)
-     - 0.92 nV/rtHz
-     - 1.03 nV/rtHz
+     - 0.94 nV/rtHz
+     - 1.04 nV/rtHz
      - 1.02 nV/rtHz
    * - Level shifter delay into 50 fF, falling (at most 10 ns)
      - 6.7 ns
@@ -397,16 +398,28 @@ Every row of those benches is met at every crossing, so none needed a mend or a 
      - -21 mV
      - -17 mV
      - -16 mV
+   * - Clamp capacitance on in (at most 20 fF)
+     - 4.7 fF
+     - 4.4 fF
+     - 4.6 fF
+   * - in at 100 uA into and out of the clamp, from rest
+     - +630 and -588 mV
+     - +627 and -570 mV
+     - +680 and -644 mV
 
-The tightest figure at a crossing is the bias settling at ss, 85 C with wcs passives, 1.99 us against the project's own 2 us with one channel's filters as the load; the start-up row that it serves is 1.29 us against 5 us at ss_cold.
-With eight channels' filters on the trunk the settling is estimated at 3.4 to 4 us (finding C3-b above), so the tile's start-up row, which waits in ``signoff/pending``, needs the generator's replicas strengthened first.
+The tightest figure at a crossing is the bias settling at ss, 85 C with wcs passives, 1.91 us against the project's own 2 us with one channel's filters as the load; the start-up row that it serves is 1.23 us against 5 us at ss_cold.
+With eight channels' filters on the trunk the generator's replicas need strengthening (finding C3-b above), so the tile's start-up row waits in ``signoff/pending``.
 
 Mismatch
 --------
 
 ``make mismatch`` runs every binding row once, outside CI, at its worst corner with 20 fixed-seed mismatch samples, on the drawn channel and bias generator as Magic extracts them, and the bias generator's own bench at ss_cold, ss_hot and ff_hot.
 The spread is the range of the 20 samples; the margin is the distance from the corner's nominal figure to the limit; the share is the spread over the margin.
-One row uses more than a third of its margin at one corner: ``bias_settling`` at ff_hot (44 %); what in the generator sets that spread was not studied. It therefore has a mismatch row of its own, ``bias_settling_mismatch`` in ``signoff/ruftia_bias.toml``, at ss_cold and ff_hot; its samples reach 1.87 us at ss_cold. ``thd_mismatch`` stays in CI at ss_cold. The injected area now spreads over mismatch because the injector's own Cinj carries the kit's mismatch while the bench's reference copy of it does not.
+The figures below are from the channel with its input clamp and its larger vb_p filter; ``startup`` was run again after its DC block moved from an operating point to a tracking buffer (``doc/failures.rst``).
+Three rows use more than a third of their margin. ``bias_settling`` at ff_hot (45 %) has a mismatch row of its own, ``bias_settling_mismatch`` in ``signoff/ruftia_bias.toml``, at ss_cold and ff_hot; what in the generator sets that spread was not studied.
+``injection`` at ss_cold (37 %) spreads because the injector's Cinj carries the kit's mismatch while the bench's reference copy of it does not, as a tester that takes the nominal Cinj would see it; it has a mismatch row of its own, ``injection_mismatch``, at ss_cold.
+The project's own ``powerdown_supply`` at ff_cold (38 %, from ``testmode`` below) has a mismatch row of its own on the same current in ``startup``, ``powerdown_supply_mismatch``, at ff_cold, because ``testmode`` is too long to run 20 times in CI.
+``thd_mismatch`` stays in CI at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -420,105 +433,112 @@ One row uses more than a third of its margin at one corner: ``bias_settling`` at
      - Share
    * - transimpedance (80 to 125 kOhm)
      - ff_cold
-     - 88.50 kOhm
-     - 88.09 to 88.78 kOhm
-     - 8.50 kOhm
-     - 8 %
+     - 88.39 kOhm
+     - 87.98 to 88.77 kOhm
+     - 8.39 kOhm
+     - 9 %
    * - transimpedance (80 to 125 kOhm)
      - ff_hot
-     - 109.46 kOhm
-     - 108.95 to 109.80 kOhm
-     - 15.54 kOhm
-     - 5 %
+     - 109.32 kOhm
+     - 108.80 to 109.78 kOhm
+     - 15.68 kOhm
+     - 6 %
    * - bandwidth (at least 15 MHz)
      - ff_hot
-     - 20.90 MHz
-     - 20.74 to 21.04 MHz
-     - 5.90 MHz
+     - 22.48 MHz
+     - 22.29 to 22.64 MHz
+     - 7.48 MHz
      - 5 %
    * - peaking (under 1 dB)
      - ff_cold
-     - 0.008 dB
-     - 0.0075 to 0.0082 dB
-     - 0.99 dB
+     - 0 dB
+     - 0 dB
+     - 1 dB
      - under 1 %
    * - phase_margin (at least 55 deg)
      - ss_hot
-     - 63.31 deg
-     - 62.89 to 63.69 deg
-     - 8.31 deg
-     - 10 %
+     - 58.24 deg
+     - 58.05 to 58.63 deg
+     - 3.24 deg
+     - 18 %
    * - noise (at most 0.6 pA/rtHz)
      - ss_hot
-     - 0.5370 pA/rtHz
-     - 0.5355 to 0.5392 pA/rtHz
-     - 0.0630 pA/rtHz
-     - 6 %
+     - 0.5048 pA/rtHz
+     - 0.5037 to 0.5055 pA/rtHz
+     - 0.0952 pA/rtHz
+     - 2 %
+   * - noise_ratio, own row (at most 1.10)
+     - ss_hot
+     - 1.0724
+     - 1.0711 to 1.0732
+     - 0.0276
+     - 8 %
    * - thd (-40 dB)
      - ff_hot
-     - -53.82 dB
-     - -54.08 to -53.24 dB
-     - 13.82 dB
-     - 6 %
+     - -56.08 dB
+     - -56.45 to -55.33 dB
+     - 16.08 dB
+     - 7 %
    * - thd_low, stretch (-50 dB)
      - ff_hot
-     - -53.82 dB
-     - -54.08 to -53.24 dB
-     - 3.82 dB
-     - 22 %
+     - -56.08 dB
+     - -56.45 to -55.33 dB
+     - 6.08 dB
+     - 18 %
    * - thd_mismatch (-40 dB)
      - ss_cold
-     - -59.07 dB
-     - -59.30 to -58.85 dB
-     - 19.07 dB
-     - 2 %
+     - -59.97 dB
+     - -60.07 to -59.84 dB
+     - 19.97 dB
+     - 1 %
    * - injection (within 10 %)
      - ss_cold
-     - 0.68 %
-     - -0.87 to 1.50 %
-     - 9.32 %
-     - 25 %
+     - 1.14 %
+     - -0.52 to 2.74 %
+     - 8.86 %
+     - 37 %
    * - power (at most 8 mW)
      - tt
-     - 6.57 mW
-     - 6.47 to 6.73 mW
-     - 1.43 mW
-     - 18 %
+     - 6.69 mW
+     - 6.63 to 6.85 mW
+     - 1.31 mW
+     - 17 %
    * - startup (at most 5 us)
      - ss_cold
-     - 1.29 us
-     - 1.28 to 1.31 us
-     - 3.71 us
-     - 1 %
+     - 1.23 us
+     - 1.21 to 1.28 us
+     - 3.77 us
+     - 2 %
    * - channel (80 to 125 kOhm)
      - ff_cold
-     - 88.04 kOhm
-     - 87.58 to 88.57 kOhm
-     - 8.04 kOhm
-     - 12 %
+     - 87.80 kOhm
+     - 87.37 to 88.14 kOhm
+     - 7.80 kOhm
+     - 10 %
    * - channel_typical (80 to 125 kOhm)
      - tt
-     - 97.23 kOhm
-     - 96.73 to 97.81 kOhm
-     - 17.23 kOhm
-     - 6 %
+     - 97.14 kOhm
+     - 96.68 to 97.52 kOhm
+     - 17.14 kOhm
+     - 5 %
    * - bias_settling (at most 2 us)
      - ss_cold
-     - 1.85 us
-     - 1.83 to 1.87 us
-     - 0.15 us
-     - 26 %
+     - 1.76 us
+     - 1.71 to 1.79 us
+     - 0.24 us
+     - 33 %
    * - bias_settling (at most 2 us)
      - ff_hot
-     - 1.74 us
-     - 1.67 to 1.79 us
-     - 0.26 us
-     - 44 %
+     - 1.60 us
+     - 1.49 to 1.67 us
+     - 0.40 us
+     - 45 %
    * - bias_noise (at most 1.5 nV/rtHz)
      - ss_hot
-     - 1.388 nV/rtHz
-     - 1.384 to 1.389 nV/rtHz
-     - 0.112 nV/rtHz
-     - 4 %
+     - 1.336 nV/rtHz
+     - 1.331 to 1.341 nV/rtHz
+     - 0.164 nV/rtHz
+     - 6 %
 
-The project's own rows in the same ``testmode`` run at ff_cold: powerdown_supply 168.8 uA nominal, 166.1 to 171.5 uA over the samples against 200 uA (17 % of its margin); wake_injection and second_injection 0.43 % nominal, -1.16 to 2.08 % over the samples; reset_injection -21.1 to -20.2 mV; testmode_offset 0.048 to 0.075 mV.
+The project's own rows in the same ``testmode`` run at ff_cold: powerdown_supply 182.8 uA nominal, 179.6 to 186.1 uA over the samples against 200 uA (38 % of its margin); wake_injection and second_injection 0.95 % nominal, -0.95 to 2.29 % over the samples; reset_injection -21.6 to -20.2 mV; testmode_offset -0.080 to -0.056 mV.
+In ``startup`` the highest out while the channel wakes spreads from 0.825 to 0.842 V at tt and from 0.903 to 0.922 V at ss_cold against 1.45 V.
