@@ -3,7 +3,7 @@ RUFTIA datasheet
 
 RUFTIA is a receive transimpedance amplifier for one CMUT element, with a production test mode and a tester-word controller, on IHP SG13G2.
 The amplifier is a cascode common-source stage with a PMOS cascode load, a source follower in an isolated p-well and a feedback network of 100 kOhm (rppd) in parallel with 72 fF (cap_cmim).
-A 340 fF capacitor on the high-impedance node sets the loop's crossover near 72 MHz at typical (60 to 76 MHz over the corners in normal mode, channel and bias extracted, ``make curves``).
+A 340 fF capacitor on the high-impedance node sets the loop's crossover near 73 MHz at typical (62 to 76 MHz over the corners in normal mode, channel and bias extracted, ``make curves``).
 The input device (240 um by 0.45 um at 1.2 mA) sits at the minimum of the input-referred current noise at 5 MHz against its width, where its own noise term stays well below that of the feedback resistor.
 
 .. image:: plots/width.png
@@ -69,7 +69,7 @@ Pins
 
 The output's DC level equals the input's, which is the gate-source voltage of the input device at 1.2 mA (0.81 V at typical, 0.72 V at ff_hot and 0.89 V at ss_cold), and a 1 Vpp signal swings 0.5 V either side of it.
 The levels of in, out and tbus above are the midpoint and the extremes of a 1 Vpp output in ``thd`` at the five corners and at the crossings of ``make crossings``.
-The reference current may rise together with vdda or after it. A start-up path in the bias generator pulls the vb_p filter to its level, and the bias lines settle within 1.85 us of the later of the two at ss_cold (1.87 us over 20 mismatch samples) and within 1.99 us at ss, 85 C with wcs passives, with one channel's local filters as the load (``bias`` in ``signoff/ruftia_bias.toml``, at the corners, in ``make mismatch`` and in ``make crossings``).
+The reference current may rise together with vdda or after it. A start-up path in the bias generator pulls the vb_p filter to its level, and the bias lines settle within 1.76 us of the later of the two at ss_cold (1.79 us over 20 mismatch samples) and within 1.91 us at ss, 85 C with wcs passives, with one channel's local filters as the load (``bias`` in ``signoff/ruftia_bias.toml``, at the corners, in ``make mismatch`` and in ``make crossings``).
 
 Operating conditions
 --------------------
@@ -104,7 +104,11 @@ Operation
 
 In normal mode (pd low, oe high, te and inj low) the channel amplifies the element's current with a transimpedance of about 100 kOhm and drives out.
 With pd high the input branch and the follower are switched off, the level shifters and the bias generator stay on, and the controller opens the output and bus gates.
-The bias lines are never switched. Each channel filters vb_p, vb_pc and vb_n again where they enter, and makes its own cascode gate (vb_nc) from a 1/100 copy of M4's current behind the power-down switch, so that gate goes down and comes back with its channel. A channel settles within 5 us of its release.
+The bias lines are never switched. Each channel filters vb_p, vb_pc and vb_n again where they enter (vb_p through 16 kOhm into 12.5 pF, most of it a PMOS capacitor under a vdda shield), and makes its own cascode gate (vb_nc) from a 1/120 copy of M4's current ahead of the power-down switch, so that gate stays biased while the channel is down. A channel settles within 5 us of its release, and out stays at or below 1.07 V while it wakes.
+
+An input clamp (``ruftia_clamp``) holds in near its rest level when the element delivers far more than full scale, as a transmit pulse leaking through the probe's transmit/receive switch does.
+It compares in with a copy of the input device at the same current density, and conducts above a level about 0.24 to 0.31 V over rest and below a level about 0.27 to 0.35 V under it, so it carries 100 uA with in 0.57 to 0.68 V from rest and stays off at full scale, where in moves by out over the loop gain.
+It adds 3.8 to 4.2 fF to the input, draws 31 to 34 uA, and is off in power-down.
 
 In test mode te routes fo to tbus through 2 kOhm and a transmission gate, and inj connects the 5.0 fF injection capacitor (1.77 by 1.78 um, area and sidewall) to in.
 A rising step then drives its bottom plate from 0 to vdda, which puts 13.6 to 19.7 fC into the input.
@@ -225,7 +229,7 @@ Noise
 
 .. image:: plots/noise.png
 
-The input-referred current noise stays between 0.42 and 0.55 pA/rtHz up to a few MHz, close to the feedback resistor's own 0.41 to 0.47 pA/rtHz over the corners, and rises above 10 MHz, where the input device's voltage noise across the total input capacitance takes over.
+The input-referred current noise stays between 0.39 and 0.55 pA/rtHz up to a few MHz, close to the feedback resistor's own 0.37 to 0.47 pA/rtHz over the corners (1.07 to 1.09 times that floor at 5 MHz), and rises above 10 MHz, where the input device's voltage noise across the total input capacitance takes over.
 ngspice gives no noise in a transient, so every noise figure here is from .noise.
 
 Injected pulse
@@ -234,7 +238,7 @@ Injected pulse
 .. image:: plots/injection.png
 
 The pulse on tbus after a rising step, against the baseline of the 200 ns before it, with the 5 pF and 1 MOhm of the tester on the bus.
-Its area is Cinj times the step times the transimpedance from in to tbus within 0.7 % at every corner.
+Its area is Cinj times the step times the transimpedance from in to tbus within 1.2 % at every corner.
 
 Start-up
 ~~~~~~~~
@@ -242,7 +246,7 @@ Start-up
 .. image:: plots/startup.png
 
 vdda ramps from 0 over 1 us with the reference current present, pd is held high from 10 us to 14 us, and out settles within 10 mV in under 1.3 us after either event, the latest at ss_cold with the reference rising together with vdda.
-On release from power-down out first runs to the follower's top, 1.73 to 2.39 V over the corners, for about 0.1 us and then to 0 V, because the channel's own cascode bias discharges while it is powered down; a receiver should ignore out for the settling time above after it wakes a channel. tbus follows fo through its switch, so it would carry the same excursion if the channel's bus switch were closed at the release.
+During the supply ramp out runs to the follower's top (1.7 to 2.4 V) for a few hundred ns before it settles. On release from power-down out rises at most to 0.72 to 1.07 V over the corners and settles within 40 ns, because the cascode gate stays biased in power-down and the power-down switch's filtered gate is pulled down as soon as pd falls.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -250,18 +254,16 @@ Supply rejection
 .. image:: plots/psrr.png
 
 The rejection is the ratio of a small signal on vdda to the signal it causes at out, with the reference current from a quiet source and the input open at AC.
-On the extracted channel it stays at 41.6 dB or more up to 1 MHz, is 36.0 to 39.2 dB at 5 MHz and 26.5 to 29.4 dB at 15 MHz over the corners, the lowest at ss_hot. The schematic gives 40.2 to 44.7 dB at 5 MHz and 29.7 to 32.5 dB at 15 MHz, and most of the difference is wiring capacitance from the local vb_p and vb_pc gate lines to vssa that the extraction counts (see the design failures).
-Three parts of the channel set it: the power-down switch in the source of M4, whose gate follows vdda above 600 kHz so that its on-resistance does not; the follower's drain cascode, whose gate is filtered to vssa; and the local vb_p filter, returned to the channel's own vdda.
-The design aims at 40 dB up to 5 MHz and 30 dB at 15 MHz at every corner (rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz``); the drawn channel does not reach that yet, and both rows stand in ``signoff/pending``.
+On the extracted channel it stays at 40.5 dB or more up to 5 MHz and at 30.4 dB or more at 15 MHz over the corners, the lowest at ss_hot. The schematic gives 42.3 to 47.7 dB at 5 MHz and 31.6 to 35.0 dB at 15 MHz; the difference is mostly wiring capacitance of the local vb_p and vb_pc lines to vssa.
+Four parts of the channel set it: the power-down switch in the source of M4, whose gate follows vdda above 600 kHz so that its on-resistance does not; the follower's drain cascode, whose gate is filtered to vssa; the local vb_p filter, returned to the channel's own vdda; and vdda shields that keep the filtered vb_p line away from vssa and from the columns that cross it.
+The design holds 40 dB up to 5 MHz and 30 dB at 15 MHz at every corner (rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz``).
 Ripple on a shared vdda inside the receive band must be filtered ahead of the macro.
 
 Overload recovery
 ~~~~~~~~~~~~~~~~~
 
-A burst of three periods at 3 MHz with 50 uA peak (ten times the 5 uA that gives 1 Vpp at out) drives out from 0 V to between 1.74 V (ss_hot) and 2.41 V (ff_cold), where the follower's drain cascode limits it, and in from -0.17 V to 2.07 V.
-Out returns within 10 mV of its level at rest 96 to 182 ns after the burst ends (``overload``, at the five corners).
-In a probe the pad's ESD diodes clamp in earlier than this bench, which has none.
-No limit applies to this characteristic.
+A pulse of 100 uA for 100 ns with 3 ns edges, once into in and once out of it, drives out to 0 V and to the follower's top (1.75 to 2.42 V over the corners), while the clamp holds in between 0.20 and 1.51 V.
+Out returns within 10 mV of its level at rest 60 to 132 ns after the pulse ends, the latest at ff_hot after a pulse into in (``overload``, at the five corners; row ``overload_recovery``, at most 150 ns). Without the clamp the same bench gave 308 to 374 ns, with in at 3.9 V and -1.18 V.
 
 Real-number model
 -----------------
@@ -319,7 +321,7 @@ The model bench (``model`` in ``signoff/ruftia.toml``, command ``model/bench.py`
      - Time step and noise seed
      - fixed, 20 ps and 1
 
-CM holds the input device's gate-drain capacitance seen through the cascode. The cascode's finite gain lets v1 follow v2, so the input admittance holds a term that grows with the open-loop gain. In the closed loop that term acts as feedback capacitance beside Cf. On the extracted core alone, a run of the model with CM set to zero read the bandwidth 5.9 to 10.9 % above the transistors, and the fitted CM brought the model within 3 %. On the drawn channel and bias generator the model reads 2.9 to 5.7 % above the transistors (the table below); what in the channel's wiring the model's parameters leave out was not studied.
+CM holds the input device's gate-drain capacitance seen through the cascode. The cascode's finite gain lets v1 follow v2, so the input admittance holds a term that grows with the open-loop gain. In the closed loop that term acts as feedback capacitance beside Cf. On the extracted core alone, a run of the model with CM set to zero read the bandwidth 5.9 to 10.9 % above the transistors, and the fitted CM brought the model within 3 %. On the drawn channel and bias generator the model reads between 5.9 % below and 0.7 % above the transistors (the table below), the largest difference at ss_hot, where the transistors' bandwidth is highest; what the model's two poles leave out there was not studied.
 
 The model's bandwidth is measured in Icarus by ``model/ruftia_model_tb.sv`` with the noise off. One tone at a time (1 MHz, then 51 tones from 2 to 200 MHz) settles for 200 ns and is fitted over whole periods, and the -3 dB point is taken against the 1 MHz value as in the ``ac`` bench. The transistors' bandwidth comes from the bench's own ac deck (closed.sp) at the same corner. The dynamic range is an estimate from .noise: a 20 us record of the model's output with its white noise on is integrated from its spectrum up to 15 MHz and set against a 1 Vpp sine (0.354 V rms). The spectrum starts at 50 kHz, the resolution of the record. The bench also prints the integral of .noise on the transistors from 10 kHz to 15 MHz (``tr_dr_db``).
 
@@ -338,53 +340,53 @@ From the ``model`` bench of ``signoff run signoff/ruftia.toml`` on the extracted
      - ff_cold
      - ff_hot
    * - Rf (kOhm)
-     - 99.07
-     - 108.47
+     - 99.06
+     - 108.46
      - 90.18
      - 88.85
-     - 110.11
+     - 110.10
    * - Cf (fF)
-     - 68.68
+     - 68.71
      - 75.69
-     - 61.71
-     - 61.63
-     - 75.76
+     - 61.76
+     - 61.70
+     - 75.77
    * - Cm (fF)
-     - 5.41
-     - 5.04
-     - 5.28
-     - 5.80
-     - 5.58
+     - 3.42
+     - 3.31
+     - 3.34
+     - 3.56
+     - 3.57
    * - Ctot (pF)
-     - 2.290
-     - 2.280
-     - 2.264
-     - 2.316
-     - 2.297
+     - 2.276
+     - 2.270
+     - 2.247
+     - 2.294
+     - 2.287
    * - A0
-     - 1172
-     - 1269
-     - 848
-     - 1153
-     - 1163
+     - 1177
+     - 1321
+     - 917
+     - 1114
+     - 1136
    * - FT (GHz)
-     - 2.27
-     - 2.19
-     - 1.99
+     - 2.28
+     - 2.20
+     - 2.02
      - 2.62
      - 1.99
    * - Noise at 5 MHz (pA/rtHz)
-     - 0.467
-     - 0.421
-     - 0.537
-     - 0.474
-     - 0.486
+     - 0.441
+     - 0.401
+     - 0.505
+     - 0.443
+     - 0.462
    * - out at rest (V)
      - 0.812
-     - 0.890
-     - 0.865
+     - 0.889
+     - 0.864
      - 0.751
-     - 0.718
+     - 0.719
    * - Lowest, highest out (V)
      - 0.002, 2.08
      - 0.002, 1.76
@@ -404,35 +406,35 @@ From the ``model`` bench of ``signoff run signoff/ruftia.toml`` on the extracted
      - 4.54, 3.6
      - 5.48, 3.6
    * - Bandwidth, model (MHz)
-     - 27.41
-     - 22.11
-     - 34.95
-     - 34.51
-     - 21.87
+     - 28.39
+     - 22.74
+     - 36.11
+     - 35.87
+     - 22.56
    * - Bandwidth, transistors (MHz)
-     - 26.16
-     - 21.15
-     - 33.98
-     - 32.66
-     - 20.90
+     - 28.63
+     - 22.57
+     - 38.37
+     - 36.92
+     - 22.48
    * - Model against transistors (%)
-     - +4.79
-     - +4.52
-     - +2.85
-     - +5.66
-     - +4.65
+     - -0.84
+     - +0.74
+     - -5.88
+     - -2.86
+     - +0.37
    * - Dynamic range, model (dB)
-     - 66.6
-     - 67.0
+     - 67.1
+     - 67.3
+     - 66.5
+     - 67.9
+     - 66.0
+   * - Dynamic range, .noise on the transistors (dB)
+     - 66.5
+     - 66.8
      - 66.0
      - 67.3
-     - 65.6
-   * - Dynamic range, .noise on the transistors (dB)
-     - 66.1
-     - 66.4
-     - 65.5
-     - 66.8
-     - 65.0
+     - 65.3
 
 The specification's limit on the bandwidth error is 15 % at every corner. The dynamic-range row is a stretch row with a limit of 58 dB.
 
@@ -450,7 +452,7 @@ Every point worse than -40 dB is a clipped one, at 1.6 Vpp and above.
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
-The noise is white at its 5 MHz density, while the transistors' noise rises with frequency, so the model's dynamic range reads about 0.5 dB above the integral of .noise. Below its clipping levels the model is linear and holds none of the distortion that the ``thd`` bench measures. The clipping levels are dc extremes of the follower with the loop overdriven, and the output is soft near the upper one. ``out`` equals fo, so the 0.5 % drop across the out gate into 10 kOhm is left out, and the model's transimpedance at 1 MHz reads about 0.5 % high. The CMUT's dc block and the start-up of the bias are not modelled.
+The noise is white at its 5 MHz density, while the transistors' noise rises with frequency, so the model's dynamic range reads about 0.5 dB above the integral of .noise. Below its clipping levels the model is linear and holds none of the distortion that the ``thd`` bench measures. The clipping levels are dc extremes of the follower with the loop overdriven, and the output is soft near the upper one. ``out`` equals fo, so the 0.5 % drop across the out gate into 10 kOhm is left out, and the model's transimpedance at 1 MHz reads about 0.5 % high. The CMUT's dc block, the start-up of the bias and the input clamp are not modelled, so the model's recovery from an overload follows its clipped loop state rather than the clamp.
 
 ``make linearity-plot`` draws the plot above from the linearity document's table.
 
@@ -471,6 +473,9 @@ Every block is drawn by a short Magic script of its own in ``layout/``, with the
    * - ruftia_inject
      - 15.6 by 7.4 um
      - Cinj over the series switch at the edge that meets ``in``, the step driver at the far end
+   * - ruftia_clamp
+     - 14.6 by 64.5 um
+     - The copy of the input device and the two clamp devices on the in strip at the bottom, the divider's rppd bars above them, placed over the injector beside ``in``
    * - ruftia_outsw
      - 31 by 19 um
      - The out gate's NMOS in its isolated p-well on out, its PMOS in an n-well on fo, the 2 kOhm bar and the bus gate
@@ -478,11 +483,11 @@ Every block is drawn by a short Magic script of its own in ``layout/``, with the
      - 17 by 12.4 um
      - One shifter, placed five times abutted
    * - ruftia_bias
-     - 372 by 211 um
-     - The reference and mirror units interleaved in common rows with dummies, the replica of the channel's PMOS stack and the start-up path beside vb_p, ten 8 pF plates on vb_p
+     - 372 by 285 um
+     - The reference and mirror units interleaved in common rows with dummies, the replica of the channel's PMOS stack and the start-up path beside vb_p, fifteen 8 pF plates on vb_p
    * - ruftia_channel
-     - 150 by 223 um
-     - The core and injector at the bottom with ``in`` on the bottom edge, the vb_p filter beside the core, the vb_pc and vb_n filters above it, the output switch and the shifters at the top with every other port on the top edge
+     - 150 by 243 um
+     - The core, injector and clamp at the bottom with ``in`` on the bottom edge, the vb_p filter's resistor and first plate beside the core and its PMOS capacitor and two plates in a band above the core under a vdda shield, the vb_pc and vb_n filters above that, the output switch and the shifters at the top with every other port on the top edge
 
 .. image:: plots/channel_layout.png
 
@@ -498,4 +503,4 @@ Limits of use
 
 The sg13_hv NMOS devices are rated for 3.3 V across the gate at lengths of 0.6 um and more.
 At vdda of 3.6 V the out-gate NMOS (0.45 um, kept short for its on-resistance) can see up to 3.6 V between gate and source while fo is still low during start-up.
-The bias generator holds 91 pF of cap_cmim, most of it on vb_p, which keeps the vb_p noise under 1.5 nV/rtHz at 5 MHz, and every channel adds 6 pF of local filters. It is meant to be shared by eight channels, and its start-up with eight channels' filters on its lines is not shown yet.
+The bias generator holds 131 pF of cap_cmim, 120 pF of it on vb_p, which keeps the vb_p noise under 1.5 nV/rtHz at 5 MHz, and every channel adds about 16 pF of local filters, 12.5 pF of it on vb_p behind 16 kOhm. It is meant to be shared by eight channels, and its start-up with eight channels' filters on its lines is not shown yet.
