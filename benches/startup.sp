@@ -3,6 +3,9 @@ ruftia start-up from a supply ramp, with a late reference and from power-down
 .include $ROOT/spice/ruftia.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* 1e12 ohm from every node to ground, because a mismatch sample at ff_cold stopped on a time step
+* too small in the follower's isolated well during the ramp with the reference rising
+.option rshunt=1e12
 
 * supplies ramp together over 1 us, the reference is steady in the first run
 vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})

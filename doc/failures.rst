@@ -337,3 +337,10 @@ A start-up sample on a failed operating point
 The bench charged the CMUT's DC block to the operating point of in before its transient, and in that sample the operating point stopped on a singular matrix at a node of the clamp's divider, fell back to gmin stepping and settled in the bias generator's zero-current state, with in at 0.6 mV. The block then pulled in through 200 kOhm and put 4.7 uA through Rf for the whole run.
 The transient itself started the generator as usual; only the initial charge of the block was wrong.
 ``startup`` now charges the block from a buffered copy of in through 0.1 Ohm until 9 us, as ``typ`` and ``testmode`` do, and no longer runs an operating point. The nominal figures did not move (1.23 us and 0.91 V at ss_cold).
+
+A start-up sample stopped on its time step
+------------------------------------------
+
+The mismatch row ``powerdown_supply_mismatch`` runs ``startup`` 20 times at ff_cold. Sample 6 stopped 0.47 us into the ramp with the reference rising together with vdda, on a time step too small in the diode of the follower's isolated p-well, and signoff counts a stopped run as no value.
+Raising the iteration limit or lowering the integration order did not help; 1e12 Ohm from every node to ground (``.option rshunt``) or a gmin of 1e-11 S let it through with the same settling (0.768 us).
+``startup`` now carries the shunt, which adds a few pA at a node and leaves the nominal figures as they were, and the 20 samples at ff_cold give 181.2 to 186.9 uA in power-down.
