@@ -18,72 +18,79 @@ A small SystemVerilog controller at 1.2 V sets the mode from a 16-bit tester wor
                        +---------- [ruftia_feedback] Rf || Cf ------ fb -+
                        |
                        +--- [ruftia_inject] switch, Cinj, step driver gated by inj, top plate tied low when idle
+                       |
+                       +--- [ruftia_clamp] holds in near its rest level on an overload, against a copy of M1
 ```
 
 The core is a cascode common-source stage (M1 to M4) that makes its own cascode bias from a copy of M4's current, with a source follower in its own p-well on a drain cascode and a feedback network of Rf in rppd (four 25 kOhm segments) and Cf in cap_cmim.
-A channel (`ruftia_channel`: core, local bias filters, injector, output switch, inverter and five level shifters) is meant to be tiled eight times under one bias generator; the tile is not built yet.
+A channel (`ruftia_channel`: core, local bias filters, injector, input clamp, output switch, inverter and five level shifters) is meant to be tiled eight times under one bias generator; the tile is not built yet.
 The input device is sized for noise against the total input capacitance: `make width` sweeps its width at its 1.2 mA and the chosen 240 um sits at the minimum (doc/plots/width.png).
 
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in signoff/, the runs that `make check` makes, at the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and with 20 fixed-seed mismatch samples where a row asks for them.
 Every block is drawn. The macro's benches simulate the channel and the bias generator as Magic extracts them ("extracted" below), and each block's own configuration runs its bench on its own extraction.
-`signoff run` alone in the last column means `signoff run signoff/ruftia.toml`. Rows down to the dynamic range are the specification's, the two supply-rejection rows hold the plan's aim, and the others are the project's own.
+`signoff run` alone in the last column means `signoff run signoff/ruftia.toml`. Rows down to the dynamic range are the specification's, and the others are the project's own.
 
 | Row | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| Transimpedance at 1 MHz | 80 to 125 kOhm | 98.5 kOhm | 88.5 kOhm at ff_cold, 109.5 kOhm at ff_hot | extracted | `signoff run` |
-| -3 dB bandwidth | at least 15 MHz | 26.2 MHz | 20.9 MHz at ff_hot | extracted | `signoff run` |
-| Peaking | under 1 dB | 0.001 dB | 0.008 dB at ss_hot | extracted | `signoff run` |
-| Loop phase margin | at least 55 deg | 67.1 deg | 63.3 deg at ss_hot | extracted | `signoff run` |
-| Input current noise at 5 MHz | at most 0.6 pA/rtHz | 0.467 pA/rtHz | 0.537 pA/rtHz at ss_hot | extracted | `signoff run` |
-| THD, 1 Vpp at 3 MHz | -40 dB or better | -62.9 dB | -53.8 dB at ff_hot | extracted | `signoff run` |
-| THD over 20 mismatch samples | -40 dB or better | | -58.8 dB at ss_cold | extracted | `signoff run` |
-| Injected area against Cinj Vstep Tz | within 10 % | 0.45 % | 0.68 % at ss_cold | extracted | `signoff run` |
-| Power, tt at 3.3 V | at most 8 mW | 6.57 mW | | extracted | `signoff run` |
-| Echo burst, `make typ` | 80 to 125 kOhm | 97.2 kOhm | | extracted | `make typ` and `signoff run` |
-| Echo burst after the tester sequence | 80 to 125 kOhm | 97.2 kOhm | 88.0 kOhm at ff_cold | extracted | `signoff run` |
-| Start-up, supply ramp, late reference and power-down release | at most 5 us | 0.98 us | 1.29 us at ss_cold | extracted | `signoff run` |
-| Controller setup slack, slow and fast cells, 5 % derate | at least 0 ns | | 5.75 ns at slow | routed | `signoff run`, `make flow` |
-| Controller hold slack, slow and fast cells, 5 % derate | at least 0 ns | | 0.13 ns at fast | routed | `signoff run`, `make flow` |
-| Violations left by the detailed router | none | 0 | | routed | `signoff run`, `make flow` |
-| Failed checks of the controller bench around eight channel models | none | 0 | | RTL and model in Icarus | `signoff run`, `make controller` |
-| Unknown controller outputs around reset | none | 0 | | RTL in Icarus | `signoff run`, `make controller` |
-| Model -3 dB bandwidth against the transistors | within 15 % | +4.8 % | +5.7 % at ff_cold | model | `signoff run`, `make linearity-long` |
-| THD, stretch | -50 dB or better | -62.9 dB | -53.8 dB at ff_hot | extracted | `signoff run` |
-| Dynamic range, stretch, estimate from .noise | at least 58 dB | 66.6 dB | 65.6 dB at ff_hot | model | `signoff run`, `make linearity-long` |
-| Supply rejection up to 5 MHz, the plan's aim | at least 40 dB | 38.5 dB | **36.0 dB at ss_hot, unmet** | extracted | `signoff run` |
-| Supply rejection at 15 MHz, the plan's aim | at least 30 dB | 28.7 dB | **26.5 dB at ss_hot, unmet** | extracted | `signoff run` |
-| Supply current in power-down, bias on | at most 200 uA | 165 uA | 169 uA at ff_cold | extracted | `signoff run` |
-| Area after a word that wakes and injects | within 10 % | 0.62 % | 0.84 % at ff_hot | extracted | `signoff run` |
-| Area of a second injection word | within 10 % | 0.62 % | 0.84 % at ff_hot | extracted | `signoff run` |
-| fo against in during the tester sequence | within 10 mV | 0.33 mV | 1.16 mV at ss_cold | extracted | `signoff run` |
+| Transimpedance at 1 MHz | 80 to 125 kOhm | 98.4 kOhm | 88.4 kOhm at ff_cold, 109.3 kOhm at ff_hot | extracted | `signoff run` |
+| -3 dB bandwidth | at least 15 MHz | 28.6 MHz | 22.5 MHz at ff_hot | extracted | `signoff run` |
+| Peaking | under 1 dB | 0 dB | 0 dB | extracted | `signoff run` |
+| Loop phase margin | at least 55 deg | 63.3 deg | 58.2 deg at ss_hot | extracted | `signoff run` |
+| Input current noise at 5 MHz | at most 0.6 pA/rtHz | 0.441 pA/rtHz | 0.505 pA/rtHz at ss_hot | extracted | `signoff run` |
+| THD, 1 Vpp at 3 MHz | -40 dB or better | -66.1 dB | -56.1 dB at ff_hot | extracted | `signoff run` |
+| THD over 20 mismatch samples | -40 dB or better |  | -59.8 dB at ss_cold | extracted | `signoff run` |
+| Injected area against Cinj Vstep Tz | within 10 % | 1.00 % | 1.14 % at ss_cold | extracted | `signoff run` |
+| Power, tt at 3.3 V | at most 8 mW | 6.69 mW |  | extracted | `signoff run` |
+| Echo burst, `make typ` | 80 to 125 kOhm | 97.1 kOhm |  | extracted | `make typ` and `signoff run` |
+| Echo burst after the tester sequence | 80 to 125 kOhm | 97.1 kOhm | 87.8 kOhm at ff_cold | extracted | `signoff run` |
+| Start-up, supply ramp, late reference and power-down release | at most 5 us | 0.96 us | 1.23 us at ss_cold | extracted | `signoff run` |
+| Controller setup slack, slow and fast cells, 5 % derate | at least 0 ns |  | 5.75 ns at slow | routed | `signoff run`, `make flow` |
+| Controller hold slack, slow and fast cells, 5 % derate | at least 0 ns |  | 0.13 ns at fast | routed | `signoff run`, `make flow` |
+| Violations left by the detailed router | none | 0 |  | routed | `signoff run`, `make flow` |
+| Failed checks of the controller bench around eight channel models | none | 0 |  | RTL and model in Icarus | `signoff run`, `make controller` |
+| Unknown controller outputs around reset | none | 0 |  | RTL in Icarus | `signoff run`, `make controller` |
+| Model -3 dB bandwidth against the transistors | within 15 % | -0.8 % | -5.9 % at ss_hot | model | `signoff run`, `make linearity-long` |
+| THD, stretch | -50 dB or better | -66.1 dB | -56.1 dB at ff_hot | extracted | `signoff run` |
+| Dynamic range, stretch, estimate from .noise | at least 58 dB | 67.1 dB | 66.0 dB at ff_hot | model | `signoff run`, `make linearity-long` |
+| Input noise at 5 MHz against sqrt(4kT/Rf) | at most 1.10 | 1.074 | 1.086 at ff_hot | extracted | `signoff run` |
+| Supply rejection up to 5 MHz | at least 40 dB | 43.7 dB | 40.5 dB at ss_hot | extracted | `signoff run` |
+| Supply rejection at 15 MHz | at least 30 dB | 33.2 dB | 30.4 dB at ss_hot | extracted | `signoff run` |
+| Highest out while the channel wakes | at most 1.45 V | 0.83 V | 1.07 V at ss_hot | extracted | `signoff run` |
+| Recovery after 100 uA for 100 ns, either polarity | at most 150 ns | 106 ns | 132 ns at ff_hot | extracted | `signoff run` |
+| Supply current in power-down, bias on | at most 200 uA | 179 uA | 183 uA at ff_cold | extracted | `signoff run` |
+| The same over 20 mismatch samples | at most 200 uA |  | 187 uA at ff_cold | extracted | `signoff run` |
+| Injected area over 20 mismatch samples | within 10 % |  | 2.74 % at ss_cold | extracted | `signoff run` |
+| Area after a word that wakes and injects | within 10 % | 0.98 % | 1.09 % at ss_hot | extracted | `signoff run` |
+| Area of a second injection word | within 10 % | 0.98 % | 1.09 % at ss_hot | extracted | `signoff run` |
+| fo against in during the tester sequence | within 10 mV | -0.18 mV | -0.47 mV at ff_hot | extracted | `signoff run` |
 | Injector top plate on a reset | above -0.3 V | -18 mV | -21 mV at ff_cold | extracted | `signoff run` |
-| fo against in | within 10 mV | 0 mV | 0.0006 mV at ff_hot | extracted | `signoff run` |
+| fo against in | within 10 mV | 0.008 mV | -0.18 mV at ff_hot | extracted | `signoff run` |
 | Noise of one Rf segment against 4kT/R | 0.9 to 1.1 | 1.00 | 1.00 | kit device | `signoff run` |
-| Phase margin of the channel alone, loop broken at its fo and fb pins | at least 55 deg | 67.1 deg | 63.3 deg at ss_hot | extracted | `signoff run signoff/ruftia_channel.toml` |
-| Phase margin of the core alone | at least 55 deg | 67.2 deg | 63.3 deg at ss_hot | extracted | `signoff run signoff/ruftia_core.toml` |
-| Bias settling, reference steady, with vdda or 1 us late | at most 2 us | 1.47 us | 1.85 us at ss_cold | extracted | `signoff run signoff/ruftia_bias.toml` |
-| Bias settling over 20 mismatch samples at ss_cold and ff_hot | at most 2 us | | 1.87 us at ss_cold | extracted | `signoff run signoff/ruftia_bias.toml` |
-| Bias start-up path at the operating point | at most 1 nA | under 1e-17 nA | under 1e-11 nA | extracted | `signoff run signoff/ruftia_bias.toml` |
+| Phase margin of the channel alone, loop broken at its fo and fb pins | at least 55 deg | 63.3 deg | 58.3 deg at ss_hot | extracted | `signoff run signoff/ruftia_channel.toml` |
+| Phase margin of the core alone | at least 55 deg | 63.4 deg | 58.4 deg at ss_hot | extracted | `signoff run signoff/ruftia_core.toml` |
+| Bias settling, reference steady, with vdda or 1 us late | at most 2 us | 1.42 us | 1.76 us at ss_cold | extracted | `signoff run signoff/ruftia_bias.toml` |
+| Bias settling over 20 mismatch samples at ss_cold and ff_hot | at most 2 us |  | 1.79 us at ss_cold | extracted | `signoff run signoff/ruftia_bias.toml` |
+| Bias start-up path at the operating point | at most 1 nA | under 1e-16 nA | under 1e-10 nA | extracted | `signoff run signoff/ruftia_bias.toml` |
 | Bias lines after any ramp against the operating point | at most 1 mV | 0.004 mV | 0.005 mV | extracted | `signoff run signoff/ruftia_bias.toml` |
-| Noise on vb_p at 5 MHz | at most 1.5 nV/rtHz | 1.10 nV/rtHz | 1.39 nV/rtHz at ss_hot | extracted | `signoff run signoff/ruftia_bias.toml` |
+| Noise on vb_p at 5 MHz | at most 1.5 nV/rtHz | 1.12 nV/rtHz | 1.34 nV/rtHz at ss_hot | extracted | `signoff run signoff/ruftia_bias.toml` |
 | Level shifter delay into 50 fF | at most 10 ns | 5.4 ns | 8.4 ns at ss_hot | extracted | `signoff run signoff/ruftia_level.toml` |
 | Level shifter output while vddd is absent | at most 0.1 V | under 1e-8 V | under 1e-7 V | extracted | `signoff run signoff/ruftia_level.toml` |
 | Out gate on-resistance | at most 200 Ohm | 50 Ohm | 83 Ohm at ss_hot | extracted | `signoff run signoff/ruftia_outsw.toml` |
 | Injector top plate on a reset, block alone | above -0.3 V | -19 mV | -22 mV at ff_cold | extracted | `signoff run signoff/ruftia_inject.toml` |
+| Capacitance of the input clamp on in | at most 20 fF | 4.6 fF | 4.7 fF at ss_cold | extracted | `signoff run signoff/ruftia_clamp.toml` |
 
 Each drawn block has zero DRC errors in the kit's KLayout deck, and its extraction passes signoff's pex check.
-signoff's LVS matches the bias generator, the injector and the level shifter. It cannot read the schematic's isolbox (an isolated p-well: the follower's, and the out gate's in the output switch), so the LVS items of the core, the output switch and the channel stand open in `signoff/pending` with reasons that start with 'tool:', and `make lvs-blocks` runs the kit's KLayout LVS deck on those three instead, which reports a match for each.
+signoff's LVS matches the bias generator, the injector, the input clamp and the level shifter. It cannot read the schematic's isolbox (an isolated p-well: the follower's, and the out gate's in the output switch), so the LVS items of the core, the output switch and the channel stand open in `signoff/pending` with reasons that start with 'tool:', and `make lvs-blocks` runs the kit's KLayout LVS deck on those three instead, which reports a match for each.
 The project's own extraction of those three adds each isolated p-well to Magic's netlist.
 The controller is placed and routed by the stock OpenROAD flow on sg13g2_stdcell ("routed" above) as 360 cells of 7045 um2 without fillers, on a die of 161 by 161 um, and is timed with the SPEF of the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the cells.
 
-Verdicts: `signoff run` ends SIGNOFF PASS on the bias generator, the injector and the level shifter, and SIGNOFF OPEN on the macro, the channel, the core and the output switch.
-The macro is OPEN only on the two supply-rejection rows, which three recorded attempts left short of the plan's aim (doc/failures.rst); every row of the specification is met, and its three planted faults (a swapped bus resistor, Cf drawn at twice its area, and a bus switch made before the break) are each caught by their row.
-The channel, the core and the output switch are OPEN only on the LVS items above.
+Verdicts: `signoff run` ends SIGNOFF PASS on the macro, the bias generator, the injector, the input clamp and the level shifter, and SIGNOFF OPEN on the channel, the core and the output switch, only on the LVS items above.
+Every row of the macro is met, and its three planted faults (a swapped bus resistor, Cf drawn at twice its area, and a bus switch made before the break) are each caught by their row.
 Two planted layout faults are caught on the drawn blocks: a missing source strip of M1 by the kit's LVS deck in `signoff run signoff/ruftia_core.toml`, and a via that joins the injector's connect track to the tie switch's gate column by signoff's LVS in `signoff run signoff/ruftia_inject.toml`.
-Two findings that no row limits stay open in the design review (doc/design_review.rst): out runs to the follower's top for about 0.1 us when a channel leaves power-down (C1-a), and the local vb_p filter adds an estimated 0.1 to 0.4 nV/rtHz more at the input than the plan's share for the bias lines (C3-a).
-The eight-channel tile (`ruftia_array`, and `ruftia8` with the controller) and its rows for crosstalk, correlated noise, wake disturbance, start-up, power and its planted fault are not built yet, and stand in `signoff/pending`, which `make check` prints.
+The local vb_p filter puts 3.2 nV/rtHz on M4's gate at ss_hot against the plan's 1.5 nV/rtHz, 4.7 % of the input noise power, because a larger capacitor misses the bias generator's settling; the noise row that the plan's figure serves is met at every corner (doc/design_review.rst, P3).
+The eight-channel tile (`ruftia_array`, and `ruftia8` with the controller) with its rows for crosstalk, correlated noise, wake disturbance, start-up, power and its planted fault, and the low-gain and low-power modes with their rows, are not built yet, and stand in `signoff/pending`, which `make check` prints.
 
 ## Commands
 
@@ -103,7 +110,7 @@ The eight-channel tile (`ruftia_array`, and `ruftia8` with the controller) and i
 | `make lint` | Verilator lint and C++ build of the controller, failing on any warning (also part of `make check`) |
 | `make flow` | The controller through the stock OpenROAD flow into build/flow, printing setup_slack_ns, hold_slack_ns and route_violations (about two minutes on two cores) |
 | `make layout` | Draws every block and the channel with Magic into build/layout, and extracts the core, the output switch and the channel with their isolated p-wells |
-| `make extract` | Draws every block, runs `signoff run` on the configurations of the core, channel, bias generator, injector, output switch and level shifter, `make lvs-blocks`, and `ac`, `loop` and `noise` of the macro on the extracted channel |
+| `make extract` | Draws every block, runs `signoff run` on the configurations of the core, channel, bias generator, injector, input clamp, output switch and level shifter, `make lvs-blocks`, and `ac`, `loop` and `noise` of the macro on the extracted channel |
 | `make lvs-core` | The kit's KLayout LVS deck on the drawn core |
 | `make lvs-blocks` | The kit's KLayout LVS deck on the drawn core, output switch and channel, the blocks with an isolated p-well |
 | `make layout-plot` | Renders doc/plots/core_layout.png and doc/plots/channel_layout.png |
@@ -130,7 +137,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | model | The real-number model of a channel, its Icarus driver, the `model` bench with its decks, and the linearity sweeps |
 | benches | ngspice benches, the controller's co-simulation testers, its self-checking bench and reset test |
 | layout | A Magic script for every block and for the channel, the procedures they share, the extraction with isolated p-wells, the GDS finishing step and the kit-deck LVS run |
-| signoff | The sign-off configurations of the macro and of each drawn block (core, channel, bias generator, injector, output switch, level shifter), the locked limits and the pending list |
+| signoff | The sign-off configurations of the macro and of each drawn block (core, channel, bias generator, injector, input clamp, output switch, level shifter), the locked limits and the pending list |
 | scripts | The width sweep, the datasheet's curves, its table of characteristics, the linearity plot and the layout picture |
 | tests | Unit tests of the scripts, with their cases in tests/cases, and the planted faults in tests/faults |
 | doc | Datasheet with its generated table of characteristics, design review, design failures, the model's linearity record, and plots |
