@@ -8,7 +8,7 @@ The input device (240 um by 0.45 um at 1.2 mA) sits at the minimum of the input-
 
 .. image:: plots/width.png
 
-Every block is drawn. The channel (core, local bias filters, injector, output switch, inverter and five level shifters) and the bias generator are simulated from their extractions, and every figure in this datasheet comes from those unless a column says schematic.
+Every block is drawn. The channel (core, local bias filters, injector, input clamp, output switch, inverter and five level shifters) and the bias generator are simulated from their extractions, and every figure in this datasheet comes from those unless a column says schematic.
 The specification's rows and the project's own rows, with their limits, are in the results table of the README.
 
 .. code-block:: text
@@ -23,6 +23,8 @@ The specification's rows and the project's own rows, with their limits, are in t
         +---------- [ruftia_feedback] Rf || Cf ------ fb -+
         |
         +--- [ruftia_inject] switch, Cinj, step driver
+        |
+        +--- [ruftia_clamp] against a copy of M1 at rest
 
 Pins
 ----
