@@ -305,7 +305,7 @@ The channel carries the repairs below. The modes are not built yet, so their fin
      - A high-value vb_p resistor with a start-up bypass leaves the line drifting for 2.6 to 5.3 us after a wake or a mode change.
      - Serious
      - The filter reaches its noise by capacitance and has no bypass.
-     - Rows ``wake_injection`` and ``second_injection`` from ``testmode``; the tester case that changes a mode and injects waits for the modes.
+     - Rows ``wake_injection`` and ``second_injection`` from ``testmode``, 0.95 to 1.09 % over the corners; the tester case that changes a mode and injects waits for the modes.
    * - Minor
      - The low-gain T switch's series resistance, the low-gain compensation capacitor's open plate, the mode-change bench's DC block, M4's transconductance within the ss_cold headroom, CI time with the modes.
      - Minor
