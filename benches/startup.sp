@@ -85,7 +85,9 @@ echo "power_mw = $&power_mw"
 echo "down_supply_ua = $&down_supply_ua"
 echo "wake_out_max_v = $&wake_max"
 
-* reference rising with vdda, then from 1 us to 2 us, settling timed from the end of its rise
+* reference rising with vdda, then from 1 us to 2 us, settling timed from the end of its rise;
+* these two runs step at most 2 ns, because at ff_cold the shifters and the follower's well turn on
+* within one 10 ns step about 0.47 us into the ramp, and one sample in a few hundred stopped there
 foreach case 1 2
   set name = together
   set from = 1u
@@ -95,7 +97,7 @@ foreach case 1 2
     set from = 2u
     alter @iref[pwl] = [ 0 0 1u 0 2u 10u ]
   end
-  tran 2n 10u 0 10n uic
+  tran 2n 10u 0 2n uic
   meas tran final avg v(out) from=9.5u to=10u
   let error = abs(v(out) - final)
   let outside = time*(error gt 0.01)*(time ge $from)

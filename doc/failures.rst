@@ -344,3 +344,8 @@ A start-up sample stopped on its time step
 The mismatch row ``powerdown_supply_mismatch`` runs ``startup`` 20 times at ff_cold. Sample 6 stopped 0.47 us into the ramp with the reference rising together with vdda, on a time step too small in the diode of the follower's isolated p-well, and signoff counts a stopped run as no value.
 Raising the iteration limit or lowering the integration order did not help; 1e12 Ohm from every node to ground (``.option rshunt``) or a gmin of 1e-11 S let it through with the same settling (0.768 us).
 ``startup`` now carries the shunt, which adds a few pA at a node and leaves the nominal figures as they were, and the 20 samples at ff_cold give 181.2 to 186.9 uA in power-down.
+
+The shunt did not end it. A CI run on another host stopped sample 10 at the same point (0.467 us, the same isolated well), though that sample runs through on this machine, so the outcome hangs on the last bits of the host's arithmetic.
+The point is where vdda passes 1.68 V: the follower's well and the shifters begin to turn on there, and the solver entered it with a 10 ns step.
+A 0.7 us copy of that run at 160 seeds stopped once (seed 47) with the shunt and a 10 ns step, and never with a 2 ns step; the full deck of sample 6 without the shunt also runs through with a 2 ns step.
+The two runs with the reference rising now step at most 2 ns and keep the shunt, which gives the same settling within 2 ns (0.769 us for sample 10) and costs about 30 s a run.
