@@ -347,5 +347,5 @@ Raising the iteration limit or lowering the integration order did not help; 1e12
 
 The shunt did not end it. A CI run on another host stopped sample 10 at the same point (0.467 us, the same isolated well), though that sample runs through on this machine, so the outcome hangs on the last bits of the host's arithmetic.
 The point is where vdda passes 1.68 V: the follower's well and the shifters begin to turn on there, and the solver entered it with a 10 ns step.
-A 0.7 us copy of that run at 160 seeds stopped once (seed 47) with the shunt and a 10 ns step, and never with a 2 ns step; the full deck of sample 6 without the shunt also runs through with a 2 ns step.
+A 0.7 us copy of that run stopped once in 240 seeds (seed 47) with the shunt and a 10 ns step, while with a 2 ns step seed 47 and 160 others ran through; the full deck of sample 6 without the shunt also runs through with a 2 ns step.
 The two runs with the reference rising now step at most 2 ns and keep the shunt, which gives the same settling within 2 ns (0.769 us for sample 10) and costs about 30 s a run.
