@@ -17,7 +17,7 @@ CHANNEL_SCHEMATICS := spice/ruftia_channel.spice spice/ruftia_core.spice \
 # the drawn blocks and their own extractions are part of every build, since signoff run reads both
 all: layout
 
-layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds) $(ISOLATED_CELLS:%=$(LAYOUT_DIR)/%.spice)
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds) $(ISOLATED_CELLS:%=$(LAYOUT_DIR)/%.spice) $(LAYOUT_DIR)/ruftia_array.spice
 
 $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/finish_gds.py
 	@mkdir -p $(LAYOUT_DIR)
@@ -31,6 +31,14 @@ $(LAYOUT_DIR)/%.spice: $(LAYOUT_DIR)/%.gds layout/extract.tcl
 	@grep -q '^XDW[0-9]* .* isolbox ' $@ || { echo "$@: no isolbox"; rm -f $@; exit 1; }
 	@test $@ -nt $< || { echo "$@: older than the layout"; rm -f $@; exit 1; }
 
+# the array: the generator and the array's own wiring extracted flat, the channel's own extraction
+# under it, and the straps' resistance from the drawn widths
+$(LAYOUT_DIR)/ruftia_array.spice: $(LAYOUT_DIR)/ruftia_array.gds $(LAYOUT_DIR)/ruftia_channel.spice layout/array_netlist.py layout/extract.tcl spice/ruftia_array.spice
+	$(KLAYOUT_PYTHON) layout/array_netlist.py wires $<
+	rm -f $@ $(LAYOUT_DIR)/ruftia_array_wires.spice $(LAYOUT_DIR)/ruftia_array_wires_magic.spice
+	CELL=ruftia_array_wires $(MAGIC) layout/extract.tcl > $(LAYOUT_DIR)/ruftia_array_wires.extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/ruftia_array_wires.extract.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/array_netlist.py netlist $< > $(LAYOUT_DIR)/ruftia_array.straps
+
 lvs-core: netlists layout
 	python3 layout/deck_lvs.py
 
@@ -39,6 +47,7 @@ lvs-blocks: netlists layout
 	python3 layout/deck_lvs.py
 	python3 layout/deck_lvs.py ruftia_outsw build/spice/ruftia_outsw.spice
 	python3 layout/deck_lvs.py ruftia_channel $(CHANNEL_SCHEMATICS)
+	python3 layout/deck_lvs.py ruftia_array spice/ruftia_array.spice build/spice/ruftia_bias.spice $(CHANNEL_SCHEMATICS)
 
 # the drawn blocks' own configurations, the kit deck where signoff cannot read the isolbox, and the
 # macro's small-signal benches on the extracted channel
@@ -47,10 +56,16 @@ extract: netlists layout
 	$(MAKE) lvs-blocks
 	signoff sim $(CONFIG) ac loop noise --samples 0 --out build/signoff/extracted
 
-layout-plot: doc/plots/core_layout.png doc/plots/channel_layout.png
+layout-plot: doc/plots/core_layout.png doc/plots/channel_layout.png doc/plots/tile_layout.png
 
 doc/plots/%_layout.png: $(LAYOUT_DIR)/ruftia_%.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
+doc/plots/tile_layout.png: $(LAYOUT_DIR)/ruftia_array.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
+
 # the channel is drawn from the blocks' own GDS
 $(LAYOUT_DIR)/ruftia_channel.gds: $(foreach block,core inject clamp outsw level,$(LAYOUT_DIR)/ruftia_$(block).gds)
+
+# the array places the drawn channel and generator as they are
+$(LAYOUT_DIR)/ruftia_array.gds: $(LAYOUT_DIR)/ruftia_channel.gds $(LAYOUT_DIR)/ruftia_bias.gds
