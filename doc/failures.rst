@@ -344,3 +344,12 @@ A start-up sample stopped on its time step
 The mismatch row ``powerdown_supply_mismatch`` runs ``startup`` 20 times at ff_cold. Sample 6 stopped 0.47 us into the ramp with the reference rising together with vdda, on a time step too small in the diode of the follower's isolated p-well, and signoff counts a stopped run as no value.
 Raising the iteration limit or lowering the integration order did not help; 1e12 Ohm from every node to ground (``.option rshunt``) or a gmin of 1e-11 S let it through with the same settling (0.768 us).
 ``startup`` now carries the shunt, which adds a few pA at a node and leaves the nominal figures as they were, and the 20 samples at ff_cold give 181.2 to 186.9 uA in power-down.
+
+Straps over the generator wider than the slit limit
+---------------------------------------------------
+
+The first array fed vssa and vdda from its left end through two solid topmetal2 plates over the generator, 90 and 185 um tall.
+The drc check of ``signoff run signoff/ruftia_array.toml --only drc`` found Slt.c.TM2 on both, because topmetal2 wider than 30 um needs slits, and TM2.a on the 0.5 um pin strips at the right end.
+Each plate is now a comb of teeth at most 28 um wide and 5 um apart, joined by a 6 um spine at either end, and the pins at the right end are 2 um wide.
+vssa now stops below the generator's vb_p plates, so that only vdda, to which those plates are filtered, lies over them.
+The drop from the pins to the worst channel's rails is 1.7 mV on vdda and 2.1 mV on vssa in an operating point of the extracted array at ff_cold, which draws 14.8 mA.
