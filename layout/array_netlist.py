@@ -75,13 +75,6 @@ def placements(layout, top, name):
     return sorted((point.x, point.y) for point in corners)
 
 
-def cuts(layout, cell, pair, area):
-    index = layout.find_layer(*pair)
-    if index is None:
-        return 0
-    return db.Region(cell.begin_shapes_rec(index)).interacting(area).count()
-
-
 class Straps:
     """Vertical cross-sections of the flattened topmetal2."""
 
@@ -90,9 +83,10 @@ class Straps:
         self.metal = region(layout, top, TOPMETAL2)
         self.sheet = sheet
 
-    def slices(self, x):
+    def slices(self, x, metal=None):
         box = db.Box(round(x * self.um), -10**9, round((x + STEP) * self.um), 10**9)
-        return [(piece.bbox().bottom / self.um, piece.bbox().top / self.um) for piece in (self.metal & db.Region(box)).each()]
+        cut = (self.metal if metal is None else metal) & db.Region(box)
+        return [(piece.bbox().bottom / self.um, piece.bbox().top / self.um) for piece in cut.each()]
 
     def width(self, x, y):
         """Width of the strap that holds height y at x, or 0."""
@@ -100,10 +94,6 @@ class Straps:
             if bottom <= y <= top:
                 return top - bottom
         return 0.0
-
-    def total(self, x, low, high):
-        """Summed width of every piece between low and high at x."""
-        return sum(top - bottom for bottom, top in self.slices(x) if bottom >= low and top <= high)
 
     def resistance(self, start, stop, width):
         """Resistance from x start to stop, width a function of x; None where the strap breaks."""
@@ -214,6 +204,7 @@ def write_netlist(gds):
     corners = placements(layout, top, "ruftia_channel")
     pitch = corners[1][0] - corners[0][0]
     first = corners[0][0]
+    edge = layout.cell("ruftia_bias").dbbox().right
     right = corners[-1][0] + channel.dbbox().width()
     pins = labels(layout, top)
     ports, _ = subcircuit(SCHEMATIC, "ruftia_array")
@@ -228,14 +219,19 @@ def write_netlist(gds):
         main_y, joins = risers(layout, channel, rail, values)
 
         # the straps over the generator, summed over every tooth of this rail's comb
-        low, high = (0, 57) if left_pin[2] < 57 else (57, 1000)
-        comb = lambda x: straps.total(x, low, high)
-        bias_x = (first + 372) / 2
+        spot = db.Box(round(left_pin[1] * um), round(left_pin[2] * um), round(left_pin[1] * um) + 1, round(left_pin[2] * um) + 1)
+        own = straps.metal.interacting(db.Region(spot))
+        comb = lambda x: sum(top - bottom for bottom, top in straps.slices(x, own))
+        bias_x = (first + edge) / 2
 
         # topvia arrays that join the generator's rail to the straps in the gap
-        feed_box = db.Region(db.Box(372 * um, round(low * um), round(first * um), round(high * um)))
-        pad = region(layout, top, TOPMETAL1) & feed_box
-        stack = values["TopVia1"] / max(1, cuts(layout, top, TOPVIA1, pad)) + values["TopVia2"] / max(1, cuts(layout, top, TOPVIA2, pad))
+        gap = db.Region(db.Box(round(edge * um), -10**9, round(first * um), 10**9))
+        above = region(layout, top, TOPVIA2) & gap & own
+        pad = region(layout, top, TOPMETAL1).interacting(above)
+        below = region(layout, top, TOPVIA1) & pad
+        if above.is_empty() or below.is_empty():
+            sys.exit(f"{gds}: no topvia joins the generator's {rail} to its strap in the gap")
+        stack = values["TopVia1"] / below.count() + values["TopVia2"] / above.count()
 
         nodes = [(0.0, rail), (bias_x, f"{rail}_bias_strap"), (first, f"{rail}_gap")]
         nodes += [(x + pitch / 2, f"{rail}_{k}") for k, (x, y) in enumerate(corners)]
