@@ -44,8 +44,8 @@ foreach {name from to x} {vb_p 57.5 126.8 375 vb_pc 53.5 127.8 377 vb_n 50.5 128
     label $name c m3
 }
 
-# the generator's rails from its right edge: vssa from the bottom plate of cnk, vdda from the
-# plates of cp, each through topvia arrays into the straps
+# generator rails into the straps through topvia arrays, vssa from the bottom plate of cnk and
+# vdda from those of cp
 rect m5 371.0 2.0 377.5 20.0
 rect m6 372.5 2.0 377.5 20.0
 rect via5 373.0 2.5 377.0 19.5
@@ -55,15 +55,16 @@ rect m6 372.5 150.0 377.5 190.0
 rect via5 373.0 150.5 377.0 189.5
 rect via6 373.0 150.5 377.0 189.5
 
-# straps over the generator in teeth under the 30 um that would need slits, joined by a spine
-# at each end; vssa stays below the generator's vb_p plates and vdda covers them, since those
-# plates are filtered to vdda; the channels' upper vssa strap stays out of the gap, clear of vdda
-foreach {bottom top} {0 26 31 54} {
-    rect m7 0 $bottom 378 $top
+# straps over the generator, drawn as teeth of at most 28 um joined by a spine at each end, since
+# topmetal2 wider than 30 um needs slits. vssa stays below the generator's vb_p plates, which are
+# filtered to vdda and lie under vdda only. The gap carries vdda to both of the channels' vdda
+# straps and leaves their upper vssa strap open there.
+foreach {low high} {0 26 31 54} {
+    rect m7 0 $low 378 $high
 }
 rect m7 378 0 $first 26
-foreach {bottom top} {60 87 92 119 124 151 156 183 188 215 220 247 252 280} {
-    rect m7 0 $bottom 378 $top
+foreach {low high} {60 87 92 119 124 151 156 183 188 215 220 247 252 280} {
+    rect m7 0 $low 378 $high
 }
 foreach x {0 372} {
     rect m7 $x 0 [expr {$x + 6}] 54
@@ -72,7 +73,7 @@ foreach x {0 372} {
 rect m7 378 112 $first 131.2
 rect m7 378 214 $first 226
 
-# external rails at both ends of the row
+# rails fed at both ends of the row
 pin vssa m7 0 0 2 54
 pin vdda m7 0 60 2 280
 pin vssa m7 [expr {$right - 2}] 0 $right 18
