@@ -349,3 +349,12 @@ The shunt did not end it. A CI run on another host stopped sample 10 at the same
 The point is where vdda passes 1.68 V: the follower's well and the shifters begin to turn on there, and the solver entered it with a 10 ns step.
 A 0.7 us copy of that run stopped once in 240 seeds (seed 47) with the shunt and a 10 ns step, while with a 2 ns step seed 47 and 160 others ran through; the full deck of sample 6 without the shunt also runs through with a 2 ns step.
 The two runs with the reference rising now step at most 2 ns and keep the shunt, which gives the same settling within 2 ns (0.769 us for sample 10) and costs about 30 s a run.
+
+Straps over the generator wider than the slit limit
+---------------------------------------------------
+
+The first array fed vssa and vdda from its left end through two solid topmetal2 plates over the generator, 90 and 185 um tall.
+The drc check of ``signoff run signoff/ruftia_array.toml --only drc`` found Slt.c.TM2 on both, because topmetal2 wider than 30 um needs slits, and TM2.a on the 0.5 um pin strips at the right end.
+Each plate is now a comb of teeth at most 28 um wide and 5 um apart, joined by a 6 um spine at either end, and the pins at the right end are 2 um wide.
+vssa now stops below the generator's vb_p plates, so that only vdda, to which those plates are filtered, lies over them.
+The drop from the pins to the worst channel's rails is 1.7 mV on vdda and 2.1 mV on vssa in an operating point of the extracted array at ff_cold, which draws 14.8 mA.
