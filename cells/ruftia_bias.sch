@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 4180 800 0 0 {name=l88 lab=vdda}
 C {devices/lab_pin.sym} 4220 830 0 1 {name=l89 lab=vssa}
 C {devices/lab_pin.sym} 4220 800 0 1 {name=l90 lab=vssa}
 T {power-down switch of ms at 1/20} 4260 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 1000 0 0 {name=RNK w=1u l=153.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 1000 0 0 {name=RNK w=1u l=153.81u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4200 970 0 1 {name=l91 lab=vbn0}
 C {devices/lab_pin.sym} 4200 1030 0 1 {name=l92 lab=vb_n}
 T {corner 1 mhz} 4260 990 0 0 0.2 0.2 {}

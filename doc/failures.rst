@@ -358,3 +358,11 @@ The drc check of ``signoff run signoff/ruftia_array.toml --only drc`` found Slt.
 Each plate is now a comb of teeth at most 28 um wide and 5 um apart, joined by a 6 um spine at either end, and the pins at the right end are 2 um wide.
 vssa now stops below the generator's vb_p plates, so that only vdda, to which those plates are filtered, lies over them.
 The drop from the pins to the worst channel's rails is 1.7 mV on vdda and 2.1 mV on vssa in an operating point of the extracted array at ff_cold, which draws 14.8 mA.
+
+The generator's RNK against the kit's LVS deck
+----------------------------------------------
+
+The kit's deck, first run on the array, matched every net but the three on the generator's RNK, and the generator alone failed it the same way.
+RNK is drawn as three bars of a third of 153.8 um each, which is off the 5 nm grid, so the bars came out 153.81 um long in all against 153.8 um in the schematic.
+Signoff's own LVS of the generator compares with a tolerance and had passed.
+RNK is now 153.81 um in both, three bars of 51.27 um, and ``python3 layout/deck_lvs.py ruftia_bias build/spice/ruftia_bias.spice`` and the array's deck run match.

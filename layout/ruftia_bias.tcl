@@ -318,7 +318,7 @@ rect m5 [expr {$swx - 0.6}] 59.6 [expr {$swx + 0.6}] [expr {$plates + 0.2}]
 
 # vb_n resistor, vbn0 into its first bar
 set rnkx [expr {$field + 38}]
-lassign [serpentine RNK $rnkx 30 1 153.8 3 2.0] rnk rnklast ;# 40 kohm
+lassign [serpentine RNK $rnkx 30 1 153.81 3 2.0] rnk rnklast ;# 40 kohm
 tap $rnkx [dict get $rnk bottom] $vbn0
 dict lappend reach vbn0 $rnkx
 
