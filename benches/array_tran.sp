@@ -10,9 +10,10 @@ vddd vddd 0 dc {vddd} pwl(0 0 1u {vddd})
 iref vdda iref dc 10u pwl(0 10u 1u 10u)
 rref vdda iref 10meg
 
-* event times; the tone starts on every channel after the start-up window, and channel 2 is
-* powered down and woken two and four tone periods after a clean reference of two periods
-.param ftone=3meg ttrack=2.4u ttone=2.5u tclean=2.6u
+* event times; the tone starts once the bias lines under eight channels are within 1 mV (3.7 us
+* after the ramp at ss_cold), since a drifting out reads as disturbance, and channel 2 is powered
+* down and woken two and four tone periods after a clean reference of two periods
+.param ftone=3meg ttrack=4.8u ttone=4.9u tclean=5u
 .param tdown={tclean + 2/ftone} twake={tclean + 4/ftone} tstop={tclean + 6/ftone}
 .csparam ftone={ftone} ttrack={ttrack} ttone={ttone} tclean={tclean} tdown={tdown} twake={twake} tstop={tstop}
 
@@ -116,10 +117,11 @@ cbus tbus 0 5p
 set num_threads=1
 save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vdda) i(vddd) v(vdda) v(vddd)
 
-* 500 points a tone period, so that a period back is a whole number of points after linearize
+* 500 points a tone period, so that a period back is a whole number of points after linearize;
+* steps of at most 2 ns leave under 0.1 mV of interpolation error on the tone (reference_mv)
 let period = 1/ftone
 let tstep = period/500
-tran $&tstep $&tstop 0 1n uic
+tran $&tstep $&tstop 0 2n uic
 
 * power with every channel settled, before the tone, over eight channels
 let pa = -v(vdda)*i(vdda)

@@ -344,3 +344,15 @@ A start-up sample stopped on its time step
 The mismatch row ``powerdown_supply_mismatch`` runs ``startup`` 20 times at ff_cold. Sample 6 stopped 0.47 us into the ramp with the reference rising together with vdda, on a time step too small in the diode of the follower's isolated p-well, and signoff counts a stopped run as no value.
 Raising the iteration limit or lowering the integration order did not help; 1e12 Ohm from every node to ground (``.option rshunt``) or a gmin of 1e-11 S let it through with the same settling (0.768 us).
 ``startup`` now carries the shunt, which adds a few pA at a node and leaves the nominal figures as they were, and the 20 samples at ff_cold give 181.2 to 186.9 uA in power-down.
+
+Wake disturbance read against a drifting tone
+---------------------------------------------
+
+The first ``array_tran`` started the 3 MHz tone at 2.5 us and powered channel 2 down and woke it at 3.27 and 3.93 us, comparing every receiving out with itself whole tone periods earlier in a clean window.
+It gave 2.3 mV after the power-down and 3.7 mV after the wake at tt, while two clean periods already differed by 1.45 mV (``reference_mv``).
+Under eight channels the bias lines settle more slowly than under one, because every local filter draws its charge through the generator: a start-up-only run of the same deck (8 us, no tone) put the last line within 1 mV of its final value 2.8 us after the ramp at tt (vb_n) and 3.7 us at ss_cold (a channel's local vb_pc), against about 0.9 us with one channel.
+out was then still moving by about 0.75 mV a tone period, which the comparison counted as disturbance, and the power of 5.79 mW a channel was read before the supply current had settled.
+The tone now starts at 4.9 us and the clean window at 5 us, after the lines have settled at every corner, and the power is read over 4.6 to 4.8 us.
+At ss_cold the reference then differs by 0.06 mV between periods, and the power-down and the wake move the other outs by 0.53 and 0.68 mV.
+The transient's steps are held to 2 ns, not 1 ns, which cuts its time at ss_cold from 7.7 to 4.3 minutes and leaves 0.09 mV of interpolation error in the comparison.
+The start-up row itself has wide room: every out is within 10 mV 0.91 us after the ramp at tt and 1.32 us at ss_cold, against 5 us, so the generator's replica branches were left as they are.
