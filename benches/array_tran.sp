@@ -152,10 +152,9 @@ echo "settle_us = $&settle_us"
 * disturbance: each receiving out against itself whole tone periods earlier, in the clean window
 linearize v(out0) v(out1) v(out3) v(out4) v(out5) v(out6) v(out7)
 let points = 500
-let clean = tclean/tstep
-let down = tdown/tstep
-let wake = twake/tstep
-let last = down + 2*points - 1
+let clean = floor(tclean/tstep + 0.5)
+let down = floor(tdown/tstep + 0.5)
+let wake = floor(twake/tstep + 0.5)
 set reference = 0
 set after_down = 0
 set after_wake = 0
