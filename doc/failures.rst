@@ -350,9 +350,9 @@ Wake disturbance read against a drifting tone
 
 The first ``array_tran`` started the 3 MHz tone at 2.5 us and powered channel 2 down and woke it at 3.27 and 3.93 us, comparing every receiving out with itself whole tone periods earlier in a clean window.
 It gave 2.3 mV after the power-down and 3.7 mV after the wake at tt, while two clean periods already differed by 1.45 mV (``reference_mv``).
-Under eight channels the bias lines settle more slowly than under one, because every local filter draws its charge through the generator: a start-up-only run of the same deck (8 us, no tone) put the last line within 1 mV of its final value 2.9 us after the ramp at tt, 3.0 us at ss_hot and 3.7 us at ss_cold (each time a channel's local vb_pc), against 1.3 us at tt with one channel (its local vb_p).
+Under eight channels the bias lines settle more slowly than under one, because every local filter draws its charge through the generator: a start-up-only run of the same deck (8 us, no tone) put the last line within 1 mV of its final value 2.9 us after the ramp at tt, 3.0 us at ss_hot, 3.7 us at ss_cold, 2.2 us at ff_cold and 3.4 us at ff_hot (a channel's local vb_pc or vb_n), against 1.3 us at tt with one channel (its local vb_p).
 out was then still moving by about 0.75 mV a tone period, which the comparison counted as disturbance, and the power of 5.79 mW a channel was read before the supply current had settled.
 The tone now starts at 4.9 us and the clean window at 5 us, after the lines have settled at every corner, and the power is read over 4.6 to 4.8 us.
-At ss_cold the reference then differs by 0.06 mV between periods, and the power-down and the wake move the other outs by 0.53 and 0.68 mV.
+The reference then differs by at most 0.10 mV between periods, and the power-down and the wake move the other outs by at most 0.79 and 0.80 mV, at ss_hot (``signoff sim signoff/ruftia_array.toml array_tran --samples 0``).
 The transient's steps are held to 2 ns, not 1 ns, which cuts its time at ss_cold from 7.7 to 4.3 minutes and leaves 0.09 mV of interpolation error in the comparison.
-The start-up row itself has wide room: every out is within 10 mV 0.91 us after the ramp at tt and 1.32 us at ss_cold, against 5 us, so the generator's replica branches were left as they are.
+The start-up row itself has wide room: every out is within 10 mV 0.92 us after the ramp at tt and 1.32 us at ss_cold, against 5 us, so the generator's replica branches were left as they are.
