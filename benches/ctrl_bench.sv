@@ -53,7 +53,10 @@ module ctrl_bench;
 
     ruftia_ctrl dut (.*);
 
-    always #(PERIOD / 2.0) clk = ~clk;
+    // the tester may stop the clock, low, once a word has taken effect
+    bit clock_running = 1'b1;
+
+    always #(PERIOD / 2.0) clk = clock_running ? ~clk : 1'b0;
 
     // failures
     int  failures = 0;
@@ -502,6 +505,46 @@ module ctrl_bench;
         repeat (6) @(negedge clk);
     endtask
 
+    // a word with every field set, then the clock stopped from its last step edge; every output must hold
+    localparam int STOP_CLOCKS = 290;
+    localparam int STOP_NS = 20_000;
+    int cover_stop = 0;
+
+    task automatic hold_stopped(input logic [15:0] value);
+        logic [7:0] selected;
+        logic [40:0] held;
+        int         changes;
+        selected = 8'b1 << value[10:8];
+
+        // the apply edge is the first rising edge after sen falls
+        send(value);
+        repeat (STOP_CLOCKS - 1) @(posedge clk);
+        clock_running = 1'b0;
+        @(negedge clk);
+
+        if (pd !== value[7:0] || oe !== ~value[7:0] || te !== (value[11] ? selected & ~value[7:0] : '0)
+            || inj !== (value[12] ? selected : '0) || step !== (value[12] ? selected : '0))
+            fail($sformatf("word 16'h%04h, clock stopped %0d clocks after sen fell: pd %08b oe %08b te %08b inj %08b step %08b",
+                           value, STOP_CLOCKS, pd, oe, te, inj, step));
+        held = {pd, oe, te, inj, step, sdo};
+
+        changes = 0;
+        for (int t = 0; t < STOP_NS / 100; t++) begin
+            #100;
+            if (clk !== 1'b0) fail("the clock moves while it is stopped");
+            if ({pd, oe, te, inj, step, sdo} !== held)
+                changes++;
+        end
+        if (changes != 0)
+            fail($sformatf("word 16'h%04h: outputs left their values at %0d of %0d checks with the clock stopped",
+                           value, changes, STOP_NS / 100));
+        else cover_stop++;
+
+        // restart on a rising edge, with the word still in force
+        clock_running = 1'b1;
+        repeat (4) @(posedge clk);
+    endtask
+
     // words
     localparam int FIXED_WORDS = 31;
     logic [15:0] fixed [FIXED_WORDS] = '{
@@ -535,6 +578,10 @@ module ctrl_bench;
         reset_after(16'h1a00, STEP_TIME + 5, 2);
         run_word(16'h1a00);
 
+        // clock stopped after a word with every field set, then a word to leave the step high
+        hold_stopped(16'hff7f);
+        run_word(16'h0000);
+
         // coverage
         for (int c = 0; c < 8; c++) begin
             if (cover_pd[c] == 0) fail($sformatf("no word powered down channel %0d", c));
@@ -550,6 +597,7 @@ module ctrl_bench;
         if (cover_wake == 0) fail("no word woke a channel and injected into it");
         for (int p = 0; p < 3; p++) if (cover_reset[p] == 0) fail($sformatf("reset case %0d was not checked", p));
         if (returned_words == 0) fail("no word came back on sdo");
+        if (cover_stop == 0) fail("no word was held with the clock stopped");
 
         $display("controller: %0d words, %0d returned on sdo, peak expected %0.4f V, area %0.4f V.ns", words,
                  returned_words, peak_expected, AREA);
