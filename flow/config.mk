@@ -13,6 +13,9 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
 export CORE_UTILIZATION = 40
+export IO_CONSTRAINTS = $(RUFTIA_FLOW)/pins.tcl
+# four tracks between pins, room for a via to metal3 on each where the tile joins them
+export PLACE_PINS_ARGS = -min_distance 4 -min_distance_in_tracks
 export PLACE_DENSITY = 0.6
 
 # the liberty fanout limit of 8 binds the clock tree as well

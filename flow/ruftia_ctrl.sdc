@@ -9,9 +9,10 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# 50 fF stands for a level shifter's gates and the wire to its channel
+# a channel control runs up to 1.4 mm along the array's top edge to its level shifter, taken as 0.3 pF
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-set_load 0.05 [all_outputs]
+set_load 0.05 [get_ports sdo]
+set_load 0.3 [get_ports {pd[*] oe[*] te[*] inj[*] step[*]}]
 
 # tester word
 # the tester changes sdi and sen on the falling edge with up to 2 ns of skew,
