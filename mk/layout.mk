@@ -39,6 +39,7 @@ lvs-blocks: netlists layout
 	python3 layout/deck_lvs.py
 	python3 layout/deck_lvs.py ruftia_outsw build/spice/ruftia_outsw.spice
 	python3 layout/deck_lvs.py ruftia_channel $(CHANNEL_SCHEMATICS)
+	python3 layout/deck_lvs.py ruftia8 spice/ruftia8.spice spice/ruftia_array.spice build/spice/ruftia_ctrl.spice build/spice/ruftia_bias.spice $(CHANNEL_SCHEMATICS)
 
 # the drawn blocks' own configurations, the kit deck where signoff cannot read the isolbox, and the
 # macro's small-signal benches on the extracted channel
