@@ -11,7 +11,7 @@ CTRL_SPICE_SCRIPT = read_verilog build/spice/sg13g2_stubs.v; read_verilog $(FLOW
 
 all: tile8
 
-tile8: $(LAYOUT_DIR)/ruftia8.gds build/spice/ruftia_ctrl.spice
+tile8: $(LAYOUT_DIR)/ruftia8.gds $(LAYOUT_DIR)/ruftia8.spice build/spice/ruftia_ctrl.spice
 
 # routed controller
 $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v &: rtl/ruftia_ctrl.sv $(wildcard flow/*)
@@ -35,5 +35,6 @@ $(LAYOUT_DIR)/ruftia8.gds: layout/ruftia8.tcl layout/draw.tcl layout/digisub.py 
 	$(MAGIC) layout/ruftia8.tcl > $(LAYOUT_DIR)/ruftia8.draw.log 2>&1 || { tail -20 $(LAYOUT_DIR)/ruftia8.draw.log; exit 1; }
 	@test -f $@ || { echo "$@: not written, see $(LAYOUT_DIR)/ruftia8.draw.log"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/digisub.py $@ ruftia_ctrl
+	$(KLAYOUT_PYTHON) layout/finish_gds.py $@
 
 lvs-blocks: tile8
