@@ -38,3 +38,7 @@ $(LAYOUT_DIR)/ruftia8.gds: layout/ruftia8.tcl layout/draw.tcl layout/digisub.py 
 	$(KLAYOUT_PYTHON) layout/finish_gds.py $@
 
 lvs-blocks: tile8
+
+# the eight-channel tester sequence, recorded in doc/testmode8.rst
+testmode8: netlists layout build/cosim/tester_testmode8.vvp
+	signoff sim signoff/ruftia_array.toml testmode8 --corner tt --out build/signoff/testmode8
