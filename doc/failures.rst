@@ -353,3 +353,10 @@ The drc check of ``signoff run signoff/ruftia_array.toml --only drc`` found Slt.
 Each plate is now a comb of teeth at most 28 um wide and 5 um apart, joined by a 6 um spine at either end, and the pins at the right end are 2 um wide.
 vssa now stops below the generator's vb_p plates, so that only vdda, to which those plates are filtered, lies over them.
 The drop from the pins to the worst channel's rails is 1.7 mV on vdda and 2.1 mV on vssa in an operating point of the extracted array at ff_cold, which draws 14.8 mA.
+
+A co-simulation port wider than 32 bits
+---------------------------------------
+
+The first eight-channel tester drove the controller's 40 lines from one 40-bit output of d_cosim.
+A 0.3 us cut of ``testmode8`` at tt, with the supplies up from the operating point, had not finished after 10 minutes, while the same cut with the 40 lines held by voltage sources took 62 s and with the single macro's five-line tester on channel 0 took 111 s.
+The tester now drives the lines as two 20-bit outputs, and the cut takes 124 s.
