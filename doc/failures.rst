@@ -378,3 +378,10 @@ The tone now starts at 4.9 us and the clean window at 5 us, after the lines have
 The reference then differs by at most 0.10 mV between periods, and the power-down and the wake move the other outs by at most 0.79 and 0.80 mV, at ss_hot (``signoff sim signoff/ruftia_array.toml array_tran --samples 0``).
 The transient's steps are held to 2 ns, not 1 ns, which cuts its time at ss_cold from 7.7 to 4.3 minutes and leaves 0.09 mV of interpolation error in the comparison.
 The start-up row itself has wide room: every out is within 10 mV 0.92 us after the ramp at tt and 1.32 us at ss_cold, against 5 us, so the generator's replica branches were left as they are.
+
+A co-simulation port wider than 32 bits
+---------------------------------------
+
+The first eight-channel tester drove the controller's 40 lines from one 40-bit output of d_cosim.
+A 0.3 us cut of ``testmode8`` at tt, with the supplies up from the operating point, had not finished after 10 minutes, while the same cut with the 40 lines held by voltage sources took 62 s and with the single macro's five-line tester on channel 0 took 111 s.
+The tester now drives the lines as two 20-bit outputs, and the cut takes 124 s.
