@@ -7,7 +7,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/ruftia_*.tcl)))
 ISOLATED_CELLS := $(filter ruftia_core ruftia_outsw ruftia_channel,$(LAYOUT_CELLS))
 
-.PHONY: layout lvs-core lvs-blocks layout-plot
+.PHONY: layout lvs-core lvs-blocks lvs-array layout-plot
 
 # schematics of the blocks that hold an isolated well, for the kit's LVS deck
 CHANNEL_SCHEMATICS := spice/ruftia_channel.spice spice/ruftia_core.spice \
@@ -47,7 +47,7 @@ lvs-blocks: netlists layout
 	python3 layout/deck_lvs.py
 	python3 layout/deck_lvs.py ruftia_outsw build/spice/ruftia_outsw.spice
 	python3 layout/deck_lvs.py ruftia_channel $(CHANNEL_SCHEMATICS)
-	python3 layout/deck_lvs.py ruftia_array spice/ruftia_array.spice build/spice/ruftia_bias.spice $(CHANNEL_SCHEMATICS)
+	$(MAKE) lvs-array
 	python3 layout/deck_lvs.py ruftia8 spice/ruftia8.spice spice/ruftia_array.spice build/spice/ruftia_ctrl.spice build/spice/ruftia_bias.spice $(CHANNEL_SCHEMATICS)
 
 # the drawn blocks' own configurations, the kit deck where signoff cannot read the isolbox, and the
@@ -70,3 +70,7 @@ $(LAYOUT_DIR)/ruftia_channel.gds: $(foreach block,core inject clamp outsw level,
 
 # the array places the drawn channel and generator as they are
 $(LAYOUT_DIR)/ruftia_array.gds: $(LAYOUT_DIR)/ruftia_channel.gds $(LAYOUT_DIR)/ruftia_bias.gds
+
+# the kit's deck on the array alone, which also catches the tile's planted fault
+lvs-array: netlists layout
+	python3 layout/deck_lvs.py ruftia_array spice/ruftia_array.spice build/spice/ruftia_bias.spice $(CHANNEL_SCHEMATICS)
