@@ -500,9 +500,132 @@ The core is drawn as below, and the pictures are made by ``make layout-plot``.
 
 .. image:: plots/core_layout.png
 
+Eight-channel tile
+------------------
+
+The probe chip uses RUFTIA as a tile of eight channels under one bias generator, with one test bus and one controller.
+``ruftia_array`` abuts eight drawn channels at 150 um pitch to the right of the generator, with a 12 um gap between them for the bias trunk, and is 1584 by 285 um.
+The trunk leaves the generator's vb_p, vb_pc and vb_n pins on metal4, rises in the gap on metal3 and enters the first channel's bias lines, which abutment carries on through the row.
+Each channel filters every line again where it enters and makes its own cascode gate bias, so its signal, its wake-up charge and its supply difference stay on its own capacitors.
+vdda and vssa run on the channels' topmetal2 straps and over the generator as slotted topmetal2 combs, with pins at both ends of the row, and the drop to the worst channel is 1.7 mV on vdda and 2.1 mV on vssa at ff_cold (14.8 mA).
+Each channel's fb is joined to its fo above its top edge, and tbus is a 2 um metal4 line along the top edge.
+``ruftia8`` places the routed controller above the generator and joins its 40 control lines to the channels as metal4 tracks along the top edge, so the tile is no wider than the array.
+
+.. image:: plots/tile_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin of ruftia8
+     - Direction
+     - Function
+   * - in0 to in7
+     - in
+     - Elements 0 to 7, on the bottom edge
+   * - out0 to out7
+     - out
+     - Outputs, on the top edge
+   * - tbus
+     - inout
+     - Analog test bus shared by the eight channels
+   * - iref
+     - in
+     - 10 uA reference, on the generator's left edge
+   * - clk, rst_n, sdi, sen, sdo
+     - in, out
+     - Tester interface of the controller
+   * - vdda, vssa
+     - supply
+     - Analog supply and ground, at both ends of the row
+   * - vddd, vssd
+     - supply
+     - Controller and shifter supply, and the controller's own ground
+
+``ruftia_array`` has the same analog pins with pd, oe, te, inj and step of each channel (pd0 to step7) in place of the controller's pins.
+The controller's ground is vssd, and its cells sit on their own substrate region, so that its switching current does not flow in vssa under the channels.
+The tester's clock must run while a word is shifted in and for 290 clocks after sen falls, and may then stop: every output is held with the clock stopped (``make controller``).
+rst_n must be asserted after vddd comes up, because a shifter left in its last state while vddd was away can close several bus gates until reset.
+
+The array's extraction holds the channel's and generator's own extractions, the capacitance of the array's wiring and the straps' resistance between channels from the drawn widths and the kit's sheet resistance, since a capacitance-only extraction would leave the rails ideal.
+The channels' ports are joined by name in that netlist, and the kit's LVS deck checks the drawn connections (``make lvs-array``).
+
+The tile's rows below come from ``signoff sim signoff/ruftia_array.toml`` on each array bench at the five corners, with eight extracted channels on the extracted generator and ideal rails, before the array's own extraction with the straps' resistance was joined in; an operating-point check of the extracted array with the straps gave -64.1 dB at tt and -61.8 dB at ss_hot for seven aggressors in phase around a middle channel, a run outside the project's benches. ``signoff run signoff/ruftia_array.toml`` judges every row on the extracted array with the straps. Neighbour and farthest channel give the same crosstalk with ideal rails, and so do the end and middle channels in phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Crosstalk, one aggressor at 3 MHz
+     - at most -60 dB
+     - -83.7 dB
+     - -87.3 dB
+     - -79.5 dB
+     - -80.8 dB
+     - -85.9 dB
+   * - Seven aggressors in phase, quiet channel
+     - at most -60 dB
+     - -66.8 dB
+     - -70.4 dB
+     - -62.6 dB
+     - -63.9 dB
+     - -69.0 dB
+   * - Transimpedance of the eight at 1 MHz
+     - 80 to 125 kOhm
+     - 98.3 kOhm
+     - 107.5 kOhm
+     - 89.2 kOhm
+     - 88.3 kOhm
+     - 109.3 kOhm
+   * - Correlated noise at 5 MHz
+     - within 1 %
+     - -0.046 %
+     - 
+     - -0.062 %
+     - 
+     - 
+   * - Disturbance of a receiving out, one channel woken or powered down
+     - at most 1 mV
+     - 0.67 mV
+     - 0.72 mV
+     - 0.80 mV
+     - 0.68 mV
+     - 0.60 mV
+   * - Start-up of the eight from the supply ramp
+     - at most 5 us
+     - 0.92 us
+     - 1.32 us
+     - 1.02 us
+     - 0.64 us
+     - 0.94 us
+   * - Power a channel, tt at 3.3 V
+     - at most 6.5 mW
+     - 6.20 mW
+     - 
+     - 
+     - 
+     - 
+   * - Injected area through tbus, seven channels off
+     - within 10 %
+     - 1.13 %
+     - 1.45 %
+     - 1.28 %
+     - 0.92 %
+     - 1.23 %
+
+The generator is unchanged for eight channels. The bias lines come within 1 mV of their level 2.2 to 3.7 us after the ramp with eight channels on them (3.7 us at ss_cold) and 1.3 us with one at tt, in copies of the array transient without its tone, a run outside the project's benches, while every out is within 10 mV after at most 1.32 us, so the start-up row keeps wide room.
+The transient therefore starts its tone and events at 4.9 us, after the lines have settled.
+``make testmode8`` runs the tester sequence on the array with the controller in d_cosim at tt, and its results are recorded in the document on the eight-channel tester sequence.
+``make typ8`` runs eight echoes of different delays and amplitudes through the array at tt and gives 97.1 to 97.3 kOhm.
+
 Limits of use
 -------------
 
 The sg13_hv NMOS devices are rated for 3.3 V across the gate at lengths of 0.6 um and more.
 At vdda of 3.6 V the out-gate NMOS (0.45 um, kept short for its on-resistance) can see up to 3.6 V between gate and source while fo is still low during start-up.
-The bias generator holds 131 pF of cap_cmim, 120 pF of it on vb_p, which keeps the vb_p noise under 1.5 nV/rtHz at 5 MHz, and every channel adds about 16 pF of local filters, 12.5 pF of it on vb_p behind 16 kOhm. It is meant to be shared by eight channels, and its start-up with eight channels' filters on its lines is not shown yet.
+The bias generator holds 131 pF of cap_cmim, 120 pF of it on vb_p, which keeps the vb_p noise under 1.5 nV/rtHz at 5 MHz, and every channel adds about 16 pF of local filters, 12.5 pF of it on vb_p behind 16 kOhm. It is shared by the eight channels of the tile.

@@ -146,7 +146,7 @@ Review of the drawn channel and the tile
 ----------------------------------------
 
 The plan for drawing every block and tiling eight channels under one bias generator was read by one reviewer with no part in it, who worked its cases by hand and checked T1 on the netlists of the time (eight channels with the extracted core on one bare bias trunk, .ac at 3 MHz).
-The drawn channel carries the fixes below. The tile is not built yet, so its rows stand in ``signoff/pending``.
+The drawn channel and the tile carry the fixes below. The tile's rows are in ``signoff/ruftia_array.toml`` and run on the extracted array with the straps' resistance.
 
 .. list-table::
    :header-rows: 1
@@ -161,27 +161,27 @@ The drawn channel carries the fixes below. The tile is not built yet, so its row
      - M2's gate-drain capacitance puts v2's swing on a shared vb_nc, and every other channel turns it into input current: -43 dB from one aggressor and -26 dB from seven in phase at 3 MHz on a bare trunk.
      - Serious
      - A local filter on vb_pc (50 kOhm, 3 pF to vdda), vb_p (64 kOhm, 2.5 pF to vdda) and vb_n (40 kOhm, 0.5 pF to vssa) in every channel. vb_nc leaves the trunk altogether: each channel makes its own cascode bias from M4's current (M4L, M2L, RNL, CNL), because a local RC on a shared vb_nc could not hold both the bias settling and the in-phase budget (``doc/failures.rst``). On eight schematic channels with these values, ideal supplies and no strap resistance, one aggressor gave -86 dB and seven in phase -69 dB at tt (a run outside the project's benches).
-     - The tile's crosstalk and in-phase rows, not built yet (``signoff/pending``). ``bias_settling`` in ``signoff run signoff/ruftia_bias.toml`` with one channel's filters as load.
+     - Rows ``tile_crosstalk`` and ``tile_in_phase`` (``array_ac``) at the five corners in ``signoff run signoff/ruftia_array.toml``, and ``tile_startup`` (``array_tran``) with eight channels on the generator, which is unchanged. ``bias_settling`` in ``signoff run signoff/ruftia_bias.toml`` with one channel's filters as load.
    * - T2
      - The straps' resistance puts a difference between the generator's vdda and a far channel's, which M4 turns into input current (-56 to -53 dB estimated).
      - Serious
      - The local vb_p and vb_pc capacitors return to the channel's own vdda. vdda and vssa cross the channel on topmetal2 straps 19 and 18 um wide, 0.11 Ohm per channel pitch.
-     - The tile's in-phase row on an array deck with the straps' resistance, not built yet.
+     - Row ``tile_in_phase`` on the extracted array, whose netlist splits vdda and vssa per channel with the straps' resistance from the drawn widths (``layout/array_netlist.py``). The drop to the worst channel is 1.7 mV on vdda and 2.1 mV on vssa at ff_cold.
    * - T3
      - The bias noise that each channel carries becomes common to all eight, estimated at 3 to 7 % of a channel's noise power against the 1 % row.
      - Serious
      - The local filters divide the generator's noise on every line. From .noise on two schematic channels on one generator, the common part was 0.86 % at tt and 0.98 % at ss_hot with no local filter and under 0.1 % with the chosen ones (a run outside the project's benches).
-     - The tile's correlated-noise row at tt and ss_hot, not built yet.
+     - Row ``tile_correlated_noise`` (``array_noise``, neighbours and end channels) at tt and ss_hot in ``signoff run signoff/ruftia_array.toml``.
    * - T4
      - Waking one channel returns M2's gate charge to a shared vb_nc, a 55 to 110 mV spike at every receiving channel's out.
      - Serious
      - vb_nc is made inside each channel, so M2's gate charge stays there. The gate charge of M4 and M3 still crosses the local filters into the trunk when a channel wakes.
-     - The tile's wake and power-down transient row, not built yet.
+     - Row ``tile_wake_disturbance`` (``array_tran``: one channel powered down and one woken while the others receive 1 Vpp at 3 MHz) at the five corners.
    * - T5
      - Array transients at five corners would take CI past 30 minutes.
      - Serious
-     - The tile's rows are planned as .ac and .noise with one transient a corner, timed before they join CI.
-     - Not built yet.
+     - The tile's rows are .ac and .noise runs with one transient of 7 us a corner (4.5 to 5.3 minutes on one core); typ and testmode stay on the single macro, the eight-channel tester sequence is the recorded target ``make testmode8`` (16 minutes at tt), and the injection through the tile's bus, the longest array run (19 minutes at ss_cold), is held at tt and ss_hot only.
+     - The time of CI on a clean clone.
    * - Minor
      - Abutted channels have no free side edge; vddd may be lost while vdda stays up; the tile budget used 1.70 mA a channel.
      - Minor

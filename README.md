@@ -23,7 +23,7 @@ A small SystemVerilog controller at 1.2 V sets the mode from a 16-bit tester wor
 ```
 
 The core is a cascode common-source stage (M1 to M4) that makes its own cascode bias from a copy of M4's current, with a source follower in its own p-well on a drain cascode and a feedback network of Rf in rppd (four 25 kOhm segments) and Cf in cap_cmim.
-A channel (`ruftia_channel`: core, local bias filters, injector, input clamp, output switch, inverter and five level shifters) is meant to be tiled eight times under one bias generator; the tile is not built yet.
+A channel (`ruftia_channel`: core, local bias filters, injector, input clamp, output switch, inverter and five level shifters) is tiled eight times under one bias generator in `ruftia_array`, and `ruftia8` adds the routed controller.
 The input device is sized for noise against the total input capacitance: `make width` sweeps its width at its 1.2 mA and the chosen 240 um sits at the minimum (doc/plots/width.png).
 
 ## Results
@@ -82,15 +82,35 @@ Every block is drawn. The macro's benches simulate the channel and the bias gene
 | Capacitance of the input clamp on in | at most 20 fF | 4.6 fF | 4.7 fF at ss_cold | extracted | `signoff run signoff/ruftia_clamp.toml` |
 
 Each drawn block has zero DRC errors in the kit's KLayout deck, and its extraction passes signoff's pex check.
-signoff's LVS matches the bias generator, the injector, the input clamp and the level shifter. It cannot read the schematic's isolbox (an isolated p-well: the follower's, and the out gate's in the output switch), so the LVS items of the core, the output switch and the channel stand open in `signoff/pending` with reasons that start with 'tool:', and `make lvs-blocks` runs the kit's KLayout LVS deck on those three instead, which reports a match for each.
+signoff's LVS matches the bias generator, the injector, the input clamp and the level shifter. It cannot read the schematic's isolbox (an isolated p-well: the follower's, and the out gate's in the output switch), so the LVS items of the core, the output switch, the channel, the array and the tile stand open in `signoff/pending` with reasons that start with 'tool:', and `make lvs-blocks` runs the kit's KLayout LVS deck on those five instead, which reports a match for each.
 The project's own extraction of those three adds each isolated p-well to Magic's netlist.
 The controller is placed and routed by the stock OpenROAD flow on sg13g2_stdcell ("routed" above) as 360 cells of 7045 um2 without fillers, on a die of 161 by 161 um, and is timed with the SPEF of the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the cells.
 
-Verdicts: `signoff run` ends SIGNOFF PASS on the macro, the bias generator, the injector, the input clamp and the level shifter, and SIGNOFF OPEN on the channel, the core and the output switch, only on the LVS items above.
+Verdicts: `signoff run` ends SIGNOFF PASS on the macro, the bias generator, the injector, the input clamp and the level shifter, and SIGNOFF OPEN on the channel, the core, the output switch, the array and the tile, only on the LVS items above.
 Every row of the macro is met, and its three planted faults (a swapped bus resistor, Cf drawn at twice its area, and a bus switch made before the break) are each caught by their row.
 Two planted layout faults are caught on the drawn blocks: a missing source strip of M1 by the kit's LVS deck in `signoff run signoff/ruftia_core.toml`, and a via that joins the injector's connect track to the tie switch's gate column by signoff's LVS in `signoff run signoff/ruftia_inject.toml`.
 The local vb_p filter puts 3.2 nV/rtHz on M4's gate at ss_hot against the plan's 1.5 nV/rtHz, 4.7 % of the input noise power, because a larger capacitor misses the bias generator's settling; the noise row that the plan's figure serves is met at every corner (doc/design_review.rst, P3).
-The eight-channel tile (`ruftia_array`, and `ruftia8` with the controller) with its rows for crosstalk, correlated noise, wake disturbance, start-up, power and its planted fault, and the low-gain and low-power modes with their rows, are not built yet, and stand in `signoff/pending`, which `make check` prints.
+The low-gain and low-power modes with their rows are not built yet, and stand in `signoff/pending`, which `make check` prints.
+
+### Eight-channel tile
+
+`ruftia_array` abuts eight drawn channels at 150 um pitch beside the bias generator (1584 by 285 um, doc/plots/tile_layout.png), and `ruftia8` adds the routed controller above the generator with its 40 control lines along the top edge.
+The tile's rows below come from `signoff sim signoff/ruftia_array.toml` on each array bench at the five corners, with eight extracted channels on the extracted generator and ideal rails, before the array's own extraction with the straps' resistance was joined in; an operating-point check of the extracted array with the straps gave -64.1 dB at tt and -61.8 dB at ss_hot for seven aggressors in phase around a middle channel, a run outside the project's benches. `signoff run signoff/ruftia_array.toml` judges every row on the extracted array with the straps. Neighbour and farthest channel give the same crosstalk with ideal rails, and so do the end and middle channels in phase.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Crosstalk, one aggressor at 3 MHz | at most -60 dB | -83.7 dB | -87.3 dB | -79.5 dB | -80.8 dB | -85.9 dB |
+| Seven aggressors in phase, quiet channel | at most -60 dB | -66.8 dB | -70.4 dB | -62.6 dB | -63.9 dB | -69.0 dB |
+| Transimpedance of the eight at 1 MHz | 80 to 125 kOhm | 98.3 kOhm | 107.5 kOhm | 89.2 kOhm | 88.3 kOhm | 109.3 kOhm |
+| Correlated noise at 5 MHz | within 1 % | -0.046 % |  | -0.062 % |  |  |
+| Disturbance of a receiving out, one channel woken or powered down | at most 1 mV | 0.67 mV | 0.72 mV | 0.80 mV | 0.68 mV | 0.60 mV |
+| Start-up of the eight from the supply ramp | at most 5 us | 0.92 us | 1.32 us | 1.02 us | 0.64 us | 0.94 us |
+| Power a channel, tt at 3.3 V | at most 6.5 mW | 6.20 mW |  |  |  |  |
+| Injected area through tbus, seven channels off | within 10 % | 1.13 % | 1.45 % | 1.28 % | 0.92 % | 1.23 % |
+
+The wire load of the longest control line is 212 fF against the 0.3 pF that the controller is timed with, and the tile is 1584 um wide (`signoff run signoff/ruftia8.toml`).
+The tile's planted fault, the via stack from each channel's tbus pin stopping one layer short of the bus line, is caught by the kit's LVS deck on the array (`make lvs-array` in `signoff run signoff/ruftia_array.toml`).
+The eight-channel tester sequence (`make testmode8`, doc/testmode8.rst) was run once at tt, and its injected-area check on tbus was not measured in that run.
 
 ## Commands
 
@@ -109,11 +129,14 @@ The eight-channel tile (`ruftia_array`, and `ruftia8` with the controller) with 
 | `make characteristics` | `make curves`, the same benches on the schematics, and the datasheet's table of characteristics, doc/characteristics.rst, schematic beside extracted |
 | `make lint` | Verilator lint and C++ build of the controller, failing on any warning (also part of `make check`) |
 | `make flow` | The controller through the stock OpenROAD flow into build/flow, printing setup_slack_ns, hold_slack_ns and route_violations (about two minutes on two cores) |
-| `make layout` | Draws every block and the channel with Magic into build/layout, and extracts the core, the output switch and the channel with their isolated p-wells |
+| `make layout` | Draws every block, the channel, the array and the tile with Magic into build/layout, and extracts the core, the output switch and the channel with their isolated p-wells, the array with the straps' resistance and the tile |
 | `make extract` | Draws every block, runs `signoff run` on the configurations of the core, channel, bias generator, injector, input clamp, output switch and level shifter, `make lvs-blocks`, and `ac`, `loop` and `noise` of the macro on the extracted channel |
 | `make lvs-core` | The kit's KLayout LVS deck on the drawn core |
-| `make lvs-blocks` | The kit's KLayout LVS deck on the drawn core, output switch and channel, the blocks with an isolated p-well |
-| `make layout-plot` | Renders doc/plots/core_layout.png and doc/plots/channel_layout.png |
+| `make lvs-blocks` | The kit's KLayout LVS deck on the drawn core, output switch, channel, array and tile, the blocks with an isolated p-well |
+| `make lvs-array` | The kit's KLayout LVS deck on the array alone |
+| `make typ8` | Eight echoes of different delays and amplitudes through the extracted array at typical, printing each channel's transimpedance |
+| `make testmode8` | The tester sequence on the extracted array with the controller in d_cosim at typical (about 16 minutes on one core), recorded in doc/testmode8.rst |
+| `make layout-plot` | Renders doc/plots/core_layout.png, doc/plots/channel_layout.png and doc/plots/tile_layout.png |
 | `make linearity-long` | The `model` bench at the five corners into build/signoff/model, then THD sweeps of the real-number model at each corner's parameters into doc/linearity.rst and doc/linearity.csv (`SIGNOFF_JOBS=2` limits signoff's cores) |
 | `make linearity-plot` | Draws doc/plots/linearity.png from doc/linearity.csv (needs matplotlib) |
 
