@@ -385,3 +385,11 @@ A co-simulation port wider than 32 bits
 The first eight-channel tester drove the controller's 40 lines from one 40-bit output of d_cosim.
 A 0.3 us cut of ``testmode8`` at tt, with the supplies up from the operating point, had not finished after 10 minutes, while the same cut with the 40 lines held by voltage sources took 62 s and with the single macro's five-line tester on channel 0 took 111 s.
 The tester now drives the lines as two 20-bit outputs, and the cut takes 124 s.
+
+Wake disturbance through the straps
+-----------------------------------
+
+With ideal rails one channel woken or powered down moved the other outs by 0.60 to 0.80 mV.
+On the array's own extraction, whose vdda and vssa are split per channel with the straps' resistance, ``signoff run signoff/ruftia_array.toml`` gave 3.77 mV at ss_cold to 7.06 mV at ff_cold against the 1 mV row.
+The step of a woken channel's 1.8 mA through the straps is a rail difference between channels, which the receiving channels amplify (finding T2).
+The row stands in ``signoff/pending`` with these figures until the supply path of the wake is slowed or the straps are widened.

@@ -108,6 +108,8 @@ The tile's rows below come from `signoff sim signoff/ruftia_array.toml` on each 
 | Power a channel, tt at 3.3 V | at most 6.5 mW | 6.20 mW |  |  |  |  |
 | Injected area through tbus, seven channels off | within 10 % | 1.13 % | 1.45 % | 1.28 % | 0.92 % | 1.23 % |
 
+With the straps' resistance, the CI run on a clean clone (`signoff run signoff/ruftia_array.toml`) gave -62.0 dB in phase at ss_hot and -77.8 dB crosstalk at ff_cold, and the wake disturbance rose to 3.77 mV at ss_cold and 7.06 mV at ff_cold, so row `tile_wake_disturbance` misses its 1 mV and stands in `signoff/pending` with that figure; its power read 6.17 mW a channel at tt.
+
 The wire load of the longest control line is 212 fF against the 0.3 pF that the controller is timed with, and the tile is 1584 um wide (`signoff run signoff/ruftia8.toml`).
 The tile's planted fault, the via stack from each channel's tbus pin stopping one layer short of the bus line, is caught by the kit's LVS deck on the array (`make lvs-array` in `signoff run signoff/ruftia_array.toml`).
 The eight-channel tester sequence (`make testmode8`, doc/testmode8.rst) was run once at tt, and its injected-area check on tbus was not measured in that run.
