@@ -549,7 +549,7 @@ rst_n must be asserted after vddd comes up, because a shifter left in its last s
 The array's extraction holds the channel's and generator's own extractions, the capacitance of the array's wiring and the straps' resistance between channels from the drawn widths and the kit's sheet resistance, since a capacitance-only extraction would leave the rails ideal.
 The channels' ports are joined by name in that netlist, and the kit's LVS deck checks the drawn connections (``make lvs-array``).
 
-The tile's rows below come from ``signoff sim signoff/ruftia_array.toml`` on each array bench at the five corners, with eight extracted channels on the extracted generator and ideal rails, before the array's own extraction with the straps' resistance was joined in; an operating-point check of the extracted array with the straps gave -64.1 dB at tt and -61.8 dB at ss_hot for seven aggressors in phase around a middle channel, a run outside the project's benches. ``signoff run signoff/ruftia_array.toml`` judges every row on the extracted array with the straps. Neighbour and farthest channel give the same crosstalk with ideal rails, and so do the end and middle channels in phase.
+The tile's rows below come from the CI run of ``signoff run signoff/ruftia_array.toml`` on a clean clone, on the extracted array with the straps' resistance; a blank cell is a corner that the row does not run or that run had not printed when it was read.
 
 .. list-table::
    :header-rows: 1
@@ -561,62 +561,71 @@ The tile's rows below come from ``signoff sim signoff/ruftia_array.toml`` on eac
      - ss_hot
      - ff_cold
      - ff_hot
-   * - Crosstalk, one aggressor at 3 MHz
+   * - Crosstalk, one aggressor at 3 MHz, neighbour and farthest
      - at most -60 dB
-     - -83.7 dB
-     - -87.3 dB
-     - -79.5 dB
-     - -80.8 dB
-     - -85.9 dB
+     - -79.4 dB
+     - 
+     - -77.9 dB
+     - -77.8 dB
+     - -79.7 dB
    * - Seven aggressors in phase, quiet channel
      - at most -60 dB
-     - -66.8 dB
-     - -70.4 dB
-     - -62.6 dB
-     - -63.9 dB
-     - -69.0 dB
-   * - Transimpedance of the eight at 1 MHz
-     - 80 to 125 kOhm
+     - -64.2 dB
+     - 
+     - -62.0 dB
+     - -62.2 dB
+     - -65.1 dB
+   * - Lowest transimpedance of the eight at 1 MHz
+     - at least 80 kOhm
      - 98.3 kOhm
-     - 107.5 kOhm
+     - 
      - 89.2 kOhm
      - 88.3 kOhm
      - 109.3 kOhm
-   * - Correlated noise at 5 MHz
+   * - Highest transimpedance of the eight at 1 MHz
+     - at most 125 kOhm
+     - 98.3 kOhm
+     - 
+     - 89.2 kOhm
+     - 88.3 kOhm
+     - 109.3 kOhm
+   * - Correlated noise at 5 MHz, neighbours and end channels
      - within 1 %
-     - -0.046 %
+     - -0.042 %
      - 
-     - -0.062 %
+     - -0.058 %
      - 
      - 
-   * - Disturbance of a receiving out, one channel woken or powered down
+   * - Largest disturbance of a receiving out when one channel wakes or powers down
      - at most 1 mV
-     - 0.67 mV
-     - 0.72 mV
-     - 0.80 mV
-     - 0.68 mV
-     - 0.60 mV
+     - 5.16 mV
+     - 3.77 mV
+     - 3.91 mV
+     - 7.06 mV
+     - 5.15 mV
    * - Start-up of the eight from the supply ramp
      - at most 5 us
-     - 0.92 us
+     - 0.93 us
      - 1.32 us
      - 1.02 us
      - 0.64 us
      - 0.94 us
    * - Power a channel, tt at 3.3 V
      - at most 6.5 mW
-     - 6.20 mW
-     - 
-     - 
-     - 
-     - 
+     - 6.17 mW
+     - 5.51 mW
+     - 5.63 mW
+     - 6.82 mW
+     - 6.80 mW
    * - Injected area through tbus, seven channels off
      - within 10 %
-     - 1.13 %
-     - 1.45 %
-     - 1.28 %
-     - 0.92 %
-     - 1.23 %
+     - 1.07 %
+     - 
+     - 1.21 %
+     - 
+     - 
+
+The wake disturbance misses its 1 mV row on the extracted array (0.60 to 0.80 mV with ideal rails) and stands in ``signoff/pending``.
 
 The generator is unchanged for eight channels. The bias lines come within 1 mV of their level 2.2 to 3.7 us after the ramp with eight channels on them (3.7 us at ss_cold) and 1.3 us with one at tt, in copies of the array transient without its tone, a run outside the project's benches, while every out is within 10 mV after at most 1.32 us, so the start-up row keeps wide room.
 The transient therefore starts its tone and events at 4.9 us, after the lines have settled.
