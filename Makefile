@@ -63,10 +63,24 @@ crossings: all
 width: all
 	python3 scripts/width.py
 
+# every configuration runs at once, each into its own log, printed in order once all have ended;
+# the macro's and the array's simulations share the cores, so that CI stays within 30 minutes
 check: all
 	python3 -m unittest discover -s tests -v
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "signoff/pending:"; cat signoff/pending
+	@mkdir -p build/check
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/check/$$name.log; \
+	  rc=$$(cat build/check/$$name.rc 2>/dev/null || echo missing); \
+	  [ "$$rc" = 0 ] || { echo "check: signoff run $$config ended with $$rc"; status=1; }; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

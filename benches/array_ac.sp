@@ -1,5 +1,6 @@
 ruftia array crosstalk between channels and each channel's transimpedance
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/array_rest.inc
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -97,42 +98,46 @@ echo "xtalk_right_db = $&xtalk_right_db"
 echo "xtalk_far_db = $&xtalk_far_db"
 echo "xtalk_db = $&xtalk_db"
 
-* every channel driven alike, its own out at 1 MHz; the in-phase share is under 0.1 % by the rows below
+* seven aggressors in phase around one quiet channel, at an end and in the middle, the quiet out
+* against its neighbour's at 3 MHz; the same two sweeps (1, 2 and 3 MHz, since ngspice gives one
+* point for lin 2) give each channel's own out at 1 MHz, the quiet one's from the other sweep, as
+* the others' share in a driven out is under 0.1 % by the in-phase row
 foreach k 0 1 2 4 5 6 7
   alter iin$k acmag = 1
 end
-ac lin 1 1e6 1e6
+set in_phase = -1e3
 set tz_min = 1e9
 set tz_max = 0
-foreach k 0 1 2 3 4 5 6 7
-  let tz_kohm = mag(v(out$k))/1000
-  echo "tz{$k}_kohm = $&tz_kohm"
-  let tz_min = min($tz_min, tz_kohm)
-  let tz_max = max($tz_max, tz_kohm)
-  set tz_min = "$&tz_min"
-  set tz_max = "$&tz_max"
-end
-echo "tz_min_kohm = $tz_min"
-echo "tz_max_kohm = $tz_max"
-
-* seven aggressors in phase around one quiet channel, at an end and in the middle, the quiet out
-* against its neighbour's
-set in_phase = -1e3
 foreach quiet 0 4
   alter iin$quiet acmag = 0
-  ac lin 1 3e6 3e6
+  ac lin 3 1e6 3e6
   let next = $quiet + 1
   set next = "$&next"
-  let quiet_db = 20*log10(mag(v(out$quiet))/mag(v(out$next)))
+  let quiet_mag = mag(v(out$quiet))
+  let next_mag = mag(v(out$next))
+  let quiet_db = 20*log10(quiet_mag[2]/next_mag[2])
   if $quiet = 0
     echo "in_phase_end_db = $&quiet_db"
+    set own = ( 1 2 3 4 5 6 7 )
   else
     echo "in_phase_middle_db = $&quiet_db"
+    set own = ( 0 )
   end
   let in_phase = max($in_phase, quiet_db)
   set in_phase = "$&in_phase"
+  foreach k $own
+    let own_mag = mag(v(out$k))
+    let tz_kohm = own_mag[0]/1000
+    echo "tz{$k}_kohm = $&tz_kohm"
+    let tz_min = min($tz_min, tz_kohm)
+    let tz_max = max($tz_max, tz_kohm)
+    set tz_min = "$&tz_min"
+    set tz_max = "$&tz_max"
+  end
   alter iin$quiet acmag = 1
 end
 echo "in_phase_db = $in_phase"
+echo "tz_min_kohm = $tz_min"
+echo "tz_max_kohm = $tz_max"
 .endc
 .end

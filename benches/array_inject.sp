@@ -1,6 +1,8 @@
 ruftia array injected charge on the test bus with seven channels off and one selected
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* KLU solves the eight channels' matrix in half the time of the default solver, to the same figures
+.option klu
 
 vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
 vddd vddd 0 dc {vddd} pwl(0 0 1u {vddd})

@@ -1,5 +1,6 @@
 ruftia array noise common to two channels at 5 MHz
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/array_rest.inc
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

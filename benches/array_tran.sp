@@ -1,6 +1,8 @@
 ruftia array start-up, one channel powered down and woken during a 1 Vpp tone, power a channel
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* KLU solves the eight channels' matrix in half the time of the default solver, to the same figures
+.option klu
 .option rshunt=1e12
 
 * supplies ramp together over 1 us, as in the single channel's start-up

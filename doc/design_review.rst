@@ -180,7 +180,7 @@ The drawn channel and the tile carry the fixes below. The tile's rows are in ``s
    * - T5
      - Array transients at five corners would take CI past 30 minutes.
      - Serious
-     - The tile's rows are .ac and .noise runs with one transient of 7 us a corner (4.5 to 5.3 minutes on one core); typ and testmode stay on the single macro, the eight-channel tester sequence is the recorded target ``make testmode8`` (16 minutes at tt), and the injection through the tile's bus, the longest array run (19 minutes at ss_cold), is held at tt and ss_hot only.
+     - The tile's rows are .ac and .noise runs with one transient of 7 us a corner (about 3.3 minutes on one core with KLU); typ and testmode stay on the single macro, the eight-channel tester sequence is the recorded target ``make testmode8`` (16 minutes at tt), and the injection through the tile's bus is held at tt and ss_hot only. The array decks start from the rest levels (``.nodeset``), since ss_cold's operating point otherwise fell back on a transient start that passed 30 minutes in CI; ``make check`` runs every configuration at once, so that the array's runs share the cores with the single macro's; the mismatch samples of the power-down current run a short deck of their own.
      - The time of CI on a clean clone.
    * - Minor
      - Abutted channels have no free side edge; vddd may be lost while vdda stays up; the tile budget used 1.70 mA a channel.
@@ -418,7 +418,7 @@ The spread is the range of the 20 samples; the margin is the distance from the c
 The figures below are from the channel with its input clamp and its larger vb_p filter; ``startup`` was run again after its DC block moved from an operating point to a tracking buffer (``doc/failures.rst``).
 Three rows use more than a third of their margin. ``bias_settling`` at ff_hot (45 %) has a mismatch row of its own, ``bias_settling_mismatch`` in ``signoff/ruftia_bias.toml``, at ss_cold and ff_hot; what in the generator sets that spread was not studied.
 ``injection`` at ss_cold (37 %) spreads because the injector's Cinj carries the kit's mismatch while the bench's reference copy of it does not, as a tester that takes the nominal Cinj would see it; it has a mismatch row of its own, ``injection_mismatch``, at ss_cold.
-The project's own ``powerdown_supply`` at ff_cold (38 %, from ``testmode`` below) has a mismatch row of its own on the same current in ``startup``, ``powerdown_supply_mismatch``, at ff_cold, because ``testmode`` is too long to run 20 times in CI.
+The project's own ``powerdown_supply`` at ff_cold (38 %, from ``testmode`` below) has a mismatch row of its own on the same current, ``powerdown_supply_mismatch``, at ff_cold, because ``testmode`` is too long to run 20 times in CI; the row reads it from ``powerdown``, the supply ramp and power-down of ``startup`` alone in 8 us, whose 20 samples gave 181.2 to 186.9 uA at ff_cold, as ``startup``'s had (``signoff sim signoff/ruftia.toml powerdown --corner ff_cold``, 48 s on eight cores, 4.4 core-minutes, against about 43 core-minutes for ``startup``'s three runs in the CI run before it).
 ``thd_mismatch`` stays in CI at ss_cold.
 
 .. list-table::
