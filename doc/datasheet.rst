@@ -625,7 +625,7 @@ The tile's rows below come from the CI run of ``signoff run signoff/ruftia_array
      - 
      - 
 
-The wake disturbance misses its 1 mV row on the extracted array (0.60 to 0.80 mV with ideal rails) and stands in ``signoff/pending``.
+The wake disturbance misses its 1 mV row on the extracted array (0.60 to 0.80 mV with ideal rails) and stands in ``signoff/pending``. Its path is the vssa strap that the channels share: at tt, copies of the netlist with ideal vssa or with each channel's vssa fed alone through 0.3 Ohm gave 0.73 and 0.74 mV, with ideal vdda 5.06 mV (doc/failures.rst, "Wake disturbance through the straps"). A chip that ties its ground grid to every channel's vssa, not only to the tile's two ends, removes that path; the tile as drawn does not offer those connections yet.
 
 The generator is unchanged for eight channels. The bias lines come within 1 mV of their level 2.2 to 3.7 us after the ramp with eight channels on them (3.7 us at ss_cold) and 1.3 us with one at tt, in copies of the array transient without its tone, a run outside the project's benches, while every out is within 10 mV after at most 1.32 us, so the start-up row keeps wide room.
 The transient therefore starts its tone and events at 4.9 us, after the lines have settled.

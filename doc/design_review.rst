@@ -176,7 +176,7 @@ The drawn channel and the tile carry the fixes below. The tile's rows are in ``s
      - Waking one channel returns M2's gate charge to a shared vb_nc, a 55 to 110 mV spike at every receiving channel's out.
      - Serious
      - vb_nc is made inside each channel, so M2's gate charge stays there. The gate charge of M4 and M3 still crosses the local filters into the trunk when a channel wakes.
-     - Row ``tile_wake_disturbance`` (``array_tran``: one channel powered down and one woken while the others receive 1 Vpp at 3 MHz) at the five corners.
+     - Row ``tile_wake_disturbance`` (``array_tran``: one channel powered down and one woken while the others receive 1 Vpp at 3 MHz) at the five corners. It misses on the extracted array (3.77 to 7.06 mV) and stands in ``signoff/pending``: copies of the tt netlist with only the straps changed put the path on the shared vssa strap, not on the bias lines (0.73 mV with ideal vssa, 5.06 mV with ideal vdda, ``doc/failures.rst``).
    * - T5
      - Array transients at five corners would take CI past 30 minutes.
      - Serious

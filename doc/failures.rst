@@ -392,7 +392,32 @@ Wake disturbance through the straps
 With ideal rails one channel woken or powered down moved the other outs by 0.60 to 0.80 mV.
 On the array's own extraction, whose vdda and vssa are split per channel with the straps' resistance, ``signoff run signoff/ruftia_array.toml`` gave 3.77 mV at ss_cold to 7.06 mV at ff_cold against the 1 mV row.
 The step of a woken channel's 1.8 mA through the straps is a rail difference between channels, which the receiving channels amplify (finding T2).
-The row stands in ``signoff/pending`` with these figures until the supply path of the wake is slowed or the straps are widened.
+Four runs of ``array_tran`` at tt on copies of the extracted netlist, with only the straps' resistors changed, located the path (the drawn array gives 1.87 mV after the power-down and 5.16 mV after the wake):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Straps in the copy
+     - After power-down (mV)
+     - After wake (mV)
+   * - vdda ideal, vssa as drawn
+     - 1.89
+     - 5.06
+   * - vssa ideal, vdda as drawn
+     - 0.73
+     - 0.73
+   * - every vssa strap at a quarter of its resistance
+     - 0.62
+     - 1.80
+   * - each channel's vssa fed alone from the pin through 0.3 Ohm, no strap shared
+     - 0.74
+     - 0.72
+
+So the path is the vssa strap that the channels share: a woken channel's 1.9 mA lifts its neighbours' vssa by some tenths of a millivolt, and the input node, held by the loop a gate-source voltage of M1 above its own vssa, has to follow while its 1.6 pF of pad and element stay on the ground of the element; their charge crosses the 72 fF Cf, so that the noise gain 1 + Cin/Cf amplifies the rail difference at out.
+vdda does not matter, because the local filters hold vb_p and vb_pc to each channel's own vdda over the event.
+Widening the straps cannot reach 1 mV: a quarter of their resistance still gives 1.8 mV.
+A ground fed to each channel on its own, as the last case shows, meets the row; it needs vssa pins over every channel for the chip's ground grid, with the channel's abutted vssa rail no longer the feed, and is not drawn yet.
+The row stands in ``signoff/pending`` with these figures.
 
 An array operating point that ran past its time-out
 ---------------------------------------------------

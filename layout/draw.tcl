@@ -23,6 +23,15 @@ proc stack {x y bottom top} {
     }
 }
 
+# an instance of a drawn cell with its lower left corner at x y, named for LVS
+proc place {cell name x y} {
+    global top
+    load $top
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+    identify $name
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer

@@ -43,14 +43,6 @@ cellname create $top
 load $top
 snap internal
 
-proc place {cell name x y} {
-    global top
-    load $top
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell child 0 0
-    identify $name
-}
-
 # the array's top edge, the tracks above it, and the controller above the tracks and above the
 # array's vdda strap, left of the first channel and of the vddd riser
 set edge [lindex $array_pin(pd0) 3]

@@ -19,14 +19,6 @@ cellname create $top
 load $top
 snap internal
 
-proc place {cell name x y} {
-    global top
-    load $top
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell child 0 0
-    identify $name
-}
-
 place ruftia_bias xbias 0 0
 for {set k 0} {$k < 8} {incr k} {
     place ruftia_channel xchannel$k [expr {$first + $k * $pitch}] 0

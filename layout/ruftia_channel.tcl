@@ -20,14 +20,6 @@ cellname create $top
 load $top
 snap internal
 
-proc place {cell name x y} {
-    global top
-    load $top
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell child 0 0
-    identify $name
-}
-
 # metal1 to topmetal2 at a supply rail, under a strap that the caller draws
 proc supply {x y {bottom 1}} {
     stack $x $y $bottom 5

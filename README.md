@@ -109,7 +109,7 @@ The tile's rows below come from the CI run of `signoff run signoff/ruftia_array.
 | Power a channel, tt at 3.3 V | at most 6.5 mW | 6.17 mW | 5.51 mW | 5.63 mW | 6.82 mW | 6.80 mW |
 | Injected area through tbus, seven channels off | within 10 % | 1.07 % |  | 1.21 % |  |  |
 
-With the straps' resistance, the CI run on a clean clone (`signoff run signoff/ruftia_array.toml`) gave -62.0 dB in phase at ss_hot and -77.8 dB crosstalk at ff_cold, and the wake disturbance rose to 3.77 mV at ss_cold and 7.06 mV at ff_cold, so row `tile_wake_disturbance` misses its 1 mV and stands in `signoff/pending` with that figure; its power read 6.17 mW a channel at tt.
+With the straps' resistance, the CI run on a clean clone (`signoff run signoff/ruftia_array.toml`) gave -62.0 dB in phase at ss_hot and -77.8 dB crosstalk at ff_cold, and the wake disturbance rose to 3.77 mV at ss_cold and 7.06 mV at ff_cold, so row `tile_wake_disturbance` misses its 1 mV and stands in `signoff/pending` with that figure; the vssa strap that the channels share is its path (doc/failures.rst). Its power read 6.17 mW a channel at tt.
 
 The wire load of the longest control line is 212 fF against the 0.3 pF that the controller is timed with, and the tile is 1584 um wide (`signoff run signoff/ruftia8.toml`).
 The tile's planted fault, the via stack from each channel's tbus pin stopping one layer short of the bus line, is caught by the kit's LVS deck on the array (`make lvs-array` in `signoff run signoff/ruftia_array.toml`).
@@ -120,7 +120,7 @@ The eight-channel tester sequence (`make testmode8`, doc/testmode8.rst) was run 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem cells into build/spice and compiles the co-simulation testers into build/cosim |
-| `make check` | The test command: builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make check` | The test command: builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ at once, each into build/check/NAME.log, prints the logs in order and then signoff/pending |
 | `make typ` | The whole macro with the controller in d_cosim at typical, printing burst_tz_kohm |
 | `make testmode` | The tester sequence on transistors at typical |
 | `make controller` | The controller's self-checking bench around eight channel models and its reset test in Icarus, into build/controller |
