@@ -549,7 +549,7 @@ rst_n must be asserted after vddd comes up, because a shifter left in its last s
 The array's extraction holds the channel's and generator's own extractions, the capacitance of the array's wiring and the straps' resistance between channels from the drawn widths and the kit's sheet resistance, since a capacitance-only extraction would leave the rails ideal.
 The channels' ports are joined by name in that netlist, and the kit's LVS deck checks the drawn connections (``make lvs-array``).
 
-The tile's rows below come from the CI run of ``signoff run signoff/ruftia_array.toml`` on a clean clone, on the extracted array with the straps' resistance; a blank cell is a corner that the row does not run or that run had not printed when it was read.
+The tile's rows below come from ``signoff run signoff/ruftia_array.toml`` in a run of ``.ci/run`` on a clean clone, on the extracted array with the straps' resistance; a blank cell is a corner that the row does not run.
 
 .. list-table::
    :header-rows: 1
@@ -564,28 +564,28 @@ The tile's rows below come from the CI run of ``signoff run signoff/ruftia_array
    * - Crosstalk, one aggressor at 3 MHz, neighbour and farthest
      - at most -60 dB
      - -79.4 dB
-     - 
+     - -80.6 dB
      - -77.9 dB
      - -77.8 dB
      - -79.7 dB
    * - Seven aggressors in phase, quiet channel
      - at most -60 dB
      - -64.2 dB
-     - 
+     - -66.1 dB
      - -62.0 dB
      - -62.2 dB
      - -65.1 dB
    * - Lowest transimpedance of the eight at 1 MHz
      - at least 80 kOhm
      - 98.3 kOhm
-     - 
+     - 107.5 kOhm
      - 89.2 kOhm
      - 88.3 kOhm
      - 109.3 kOhm
    * - Highest transimpedance of the eight at 1 MHz
      - at most 125 kOhm
      - 98.3 kOhm
-     - 
+     - 107.5 kOhm
      - 89.2 kOhm
      - 88.3 kOhm
      - 109.3 kOhm

@@ -86,7 +86,7 @@ signoff's LVS matches the bias generator, the injector, the input clamp and the 
 The project's own extraction of those three adds each isolated p-well to Magic's netlist.
 The controller is placed and routed by the stock OpenROAD flow on sg13g2_stdcell ("routed" above) as 360 cells of 7045 um2 without fillers, on a die of 161 by 161 um, and is timed with the SPEF of the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the cells.
 
-Verdicts: `signoff run` ends SIGNOFF PASS on the macro, the bias generator, the injector, the input clamp and the level shifter, and SIGNOFF OPEN on the channel, the core, the output switch, the array and the tile, only on the LVS items above.
+Verdicts: `signoff run` ends SIGNOFF PASS on the macro, the bias generator, the injector, the input clamp and the level shifter, and SIGNOFF OPEN on the channel, the core, the output switch and the tile, only on the LVS items above, and on the array, on its LVS item and on the wake disturbance row.
 Every row of the macro is met, and its three planted faults (a swapped bus resistor, Cf drawn at twice its area, and a bus switch made before the break) are each caught by their row.
 Two planted layout faults are caught on the drawn blocks: a missing source strip of M1 by the kit's LVS deck in `signoff run signoff/ruftia_core.toml`, and a via that joins the injector's connect track to the tie switch's gate column by signoff's LVS in `signoff run signoff/ruftia_inject.toml`.
 The local vb_p filter puts 3.2 nV/rtHz on M4's gate at ss_hot against the plan's 1.5 nV/rtHz, 4.7 % of the input noise power, because a larger capacitor misses the bias generator's settling; the noise row that the plan's figure serves is met at every corner (doc/design_review.rst, P3).
@@ -95,14 +95,14 @@ The low-gain and low-power modes with their rows are not built yet, and stand in
 ### Eight-channel tile
 
 `ruftia_array` abuts eight drawn channels at 150 um pitch beside the bias generator (1584 by 285 um, doc/plots/tile_layout.png), and `ruftia8` adds the routed controller above the generator with its 40 control lines along the top edge.
-The tile's rows below come from the CI run of `signoff run signoff/ruftia_array.toml` on a clean clone, on the extracted array with the straps' resistance; a blank cell is a corner that the row does not run or that run had not printed when it was read.
+The tile's rows below come from `signoff run signoff/ruftia_array.toml` in a run of `.ci/run` on a clean clone, on the extracted array with the straps' resistance; a blank cell is a corner that the row does not run. That whole `.ci/run`, with every configuration run at once by `make check`, took 26.6 minutes on this machine's 8 cores and ended with every configuration at SIGNOFF PASS or OPEN.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Crosstalk, one aggressor at 3 MHz, neighbour and farthest | at most -60 dB | -79.4 dB |  | -77.9 dB | -77.8 dB | -79.7 dB |
-| Seven aggressors in phase, quiet channel | at most -60 dB | -64.2 dB |  | -62.0 dB | -62.2 dB | -65.1 dB |
-| Lowest transimpedance of the eight at 1 MHz | at least 80 kOhm | 98.3 kOhm |  | 89.2 kOhm | 88.3 kOhm | 109.3 kOhm |
-| Highest transimpedance of the eight at 1 MHz | at most 125 kOhm | 98.3 kOhm |  | 89.2 kOhm | 88.3 kOhm | 109.3 kOhm |
+| Crosstalk, one aggressor at 3 MHz, neighbour and farthest | at most -60 dB | -79.4 dB | -80.6 dB | -77.9 dB | -77.8 dB | -79.7 dB |
+| Seven aggressors in phase, quiet channel | at most -60 dB | -64.2 dB | -66.1 dB | -62.0 dB | -62.2 dB | -65.1 dB |
+| Lowest transimpedance of the eight at 1 MHz | at least 80 kOhm | 98.3 kOhm | 107.5 kOhm | 89.2 kOhm | 88.3 kOhm | 109.3 kOhm |
+| Highest transimpedance of the eight at 1 MHz | at most 125 kOhm | 98.3 kOhm | 107.5 kOhm | 89.2 kOhm | 88.3 kOhm | 109.3 kOhm |
 | Correlated noise at 5 MHz, neighbours and end channels | within 1 % | -0.042 % |  | -0.058 % |  |  |
 | Largest disturbance of a receiving out when one channel wakes or powers down | at most 1 mV | 5.16 mV | 3.77 mV | 3.91 mV | 7.06 mV | 5.15 mV |
 | Start-up of the eight from the supply ramp | at most 5 us | 0.93 us | 1.32 us | 1.02 us | 0.64 us | 0.94 us |
