@@ -112,7 +112,7 @@ xcinj_model 0 0 cap_cmim w=1.77u l=1.78u
 
 .control
 set num_threads=1
-save v(tbus) i(vdda) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vsense0) i(vsense7) v(xdut.xchannel0.xinject.bot) v(xdut.xchannel7.xinject.bot)
+save v(tbus) i(vdda) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vsense0) i(vsense7)
 tran 1n 13.35u 0 1n
 
 let cinj = @c.xcinj_model.c1[capacitance]
@@ -129,9 +129,6 @@ foreach j 0 1 2 3 4 5 6 7
 end
 
 * the word for channel k starts at 0.5 us + 6.5 us k/7: burst from 2 us, quiet from 5.5 us, step at 6.11 us
-* the plate probes named outside the loop, since $k before a dot is not substituted
-let bot0 = v(xdut.xchannel0.xinject.bot)
-let bot7 = v(xdut.xchannel7.xinject.bot)
 let omega = 2*pi*1e6
 foreach k 0 7
   let start = 0.5e-6 + 6.5e-6*$k/7
@@ -166,8 +163,10 @@ foreach k 0 7
   meas tran area integ v(tbus) from=$&t_step to=$&t_window
   meas tran out_base avg v(out$k) from=$&t_base to=$&t_step
   meas tran out_area integ v(out$k) from=$&t_step to=$&t_window
-  meas tran low avg bot$k from=$&t_base to=$&t_step
-  meas tran high avg bot$k from=$&t_high to=$&t_window
+  * the step driver swings the bottom plate from vssa to vdda, so the step is vdda itself, as in
+  * array_inject; a probe inside the channel is renamed by signoff for the array and found no node
+  meas tran high avg v(vdda) from=$&t_high to=$&t_window
+  let low = 0
   let expected = cinj*(high - low)*tz_bus
   let area_error_pct = 100*((base*200n - area)/expected - 1)
   let out_bus_ratio = (out_base*200n - out_area)/(base*200n - area)

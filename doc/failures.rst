@@ -429,3 +429,10 @@ The array decks now give ngspice the rest levels of the bias trunk and of every 
 The transient decks of the array (``array_tran``, ``array_inject``, ``array_typ``) solve with KLU, which halved their time (412 to 192 s for ``array_tran`` at tt, 389 to 189 s for ``array_inject``) to the same printed figures; ``array_ac`` keeps ngspice's default solver, because with KLU its operating point at ss_cold failed again, and ngspice's noise analysis does not run with KLU.
 The single channel's ``startup`` took 670 s with KLU against 116 s without, so the single-channel decks keep the default solver.
 ``testmode8`` with KLU failed its operating point at tt (``make testmode8``), so it keeps the default solver too.
+
+A probe inside a channel of the array
+-------------------------------------
+
+The second run of ``make testmode8`` again printed no injected area on tbus: signoff renames a probe such as ``v(xdut.xchannel0.xinject.bot)`` in a deck of the array configuration to ``v(xdut.xchannel0_xinject_bot)``, a node that the array's netlist, which keeps each channel as an instance of its own extraction, does not have.
+The deck now takes the step as vdda, which the step driver swings the bottom plate to from vssa, as ``array_inject`` does, and probes nothing inside a channel.
+The same renaming had dropped the channels' local bias lines from the array's ``.nodeset`` (benches/array_rest.inc), which names only nodes of the array's own level.
