@@ -112,7 +112,7 @@ xcinj_model 0 0 cap_cmim w=1.77u l=1.78u
 
 .control
 set num_threads=1
-save v(tbus) i(vdda) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vsense0) i(vsense7)
+save v(tbus) v(vdda) i(vdda) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vsense0) i(vsense7)
 tran 1n 13.35u 0 1n
 
 let cinj = @c.xcinj_model.c1[capacitance]

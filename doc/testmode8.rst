@@ -29,4 +29,6 @@ Injected area on tbus against Cinj Vstep Tz    within 10 %                 not m
 =============================================  ==========================  ===================  ======
 
 The injected area was not measured, because the deck probed the injector's bottom plate as ``v(xdut.xchannel$k.xinject.bot)`` inside its loop, where ngspice does not substitute ``$k`` before a dot.
-The deck now names both plate probes before the loop, and has not been rerun.
+A second run at tt, with both plate probes named before the loop, again measured no area: signoff renames a probe inside a channel of the array to a node that the array's netlist does not have (doc/failures.rst, "A probe inside a channel of the array").
+A third run, with the step taken as vdda as in ``array_inject``, measured none either, because the deck did not save v(vdda); it gave the other rows of the table again (98.57 and 98.37 kOhm from in to tbus, out against tbus 0.995, 2.12 mA with one channel awake) and took 56 minutes beside a CI run.
+The deck now saves v(vdda), and has not been rerun.

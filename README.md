@@ -113,7 +113,7 @@ With the straps' resistance, the CI run on a clean clone (`signoff run signoff/r
 
 The wire load of the longest control line is 212 fF against the 0.3 pF that the controller is timed with, and the tile is 1584 um wide (`signoff run signoff/ruftia8.toml`).
 The tile's planted fault, the via stack from each channel's tbus pin stopping one layer short of the bus line, is caught by the kit's LVS deck on the array (`make lvs-array` in `signoff run signoff/ruftia_array.toml`).
-The eight-channel tester sequence (`make testmode8`, doc/testmode8.rst) was run once at tt, and its injected-area check on tbus was not measured in that run.
+The eight-channel tester sequence (`make testmode8`, doc/testmode8.rst) was run three times at tt, and its injected-area check on tbus was not measured in any of them, for the probe faults that doc/testmode8.rst lists; the deck's last fix has not been rerun.
 
 ## Commands
 
