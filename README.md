@@ -95,7 +95,7 @@ The low-gain and low-power modes with their rows are not built yet, and stand in
 ### Eight-channel tile
 
 `ruftia_array` abuts eight drawn channels at 150 um pitch beside the bias generator (1584 by 285 um, doc/plots/tile_layout.png), and `ruftia8` adds the routed controller above the generator with its 40 control lines along the top edge.
-The tile's rows below come from `signoff run signoff/ruftia_array.toml` in a run of `.ci/run` on a clean clone, on the extracted array with the straps' resistance; a blank cell is a corner that the row does not run. That whole `.ci/run`, with every configuration run at once by `make check`, took 26.6 minutes on this machine's 8 cores and ended with every configuration at SIGNOFF PASS or OPEN.
+The tile's rows below come from `signoff run signoff/ruftia_array.toml` in a run of `.ci/run` on a clean clone, on the extracted array with the straps' resistance; a blank cell is a corner that the row does not run. That whole `.ci/run`, with every configuration run at once by `make check`, took 26.6 minutes on this machine's 8 cores with nothing else running, and a later one 36 minutes with a `make testmode8` run beside it; both ended with every configuration at SIGNOFF PASS or OPEN.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
