@@ -426,7 +426,7 @@ In CI ``array_ac`` at ss_cold had not finished after 30 minutes, and the tile's 
 Its log shows why: dynamic and true gmin stepping and source stepping all failed on the operating point of the eight extracted channels, and ngspice fell back on a transient start, which had taken 8 minutes on another host; every other corner's operating point ended in dynamic gmin stepping after a first Newton solve failed.
 The array decks now give ngspice the rest levels of the bias trunk and of every in, out and fo as a starting guess (benches/array_rest.inc, ``.nodeset``), and dynamic gmin stepping then ends at ss_cold too.
 ``array_ac`` sweeps three times instead of four, reading each channel's transimpedance at 1 MHz from the two in-phase sweeps, and takes 238 s at ss_cold and 113 s at tt on this machine (``signoff sim signoff/ruftia_array.toml array_ac --corner ss_cold``), with the same figures at tt as before to the fourth digit.
-The transient decks of the array (``array_tran``, ``array_inject``, ``array_typ``) solve with KLU, which halved their time (412 to 192 s for ``array_tran`` at tt, 389 to 189 s for ``array_inject``) to the same printed figures; ``array_ac`` keeps ngspice's default solver, because with KLU its operating point at ss_cold failed again, and ngspice's noise analysis does not run with KLU.
+The transient decks of the array (``array_tran``, ``array_inject``, ``array_typ``) solve with KLU, which about halved their time (``array_tran`` at tt took 412 s in the CI run before, beside seven other runs on eight cores, and 192 s with KLU in a run beside two others; ``array_inject`` 389 and 189 s) to the same printed figures; ``array_ac`` keeps ngspice's default solver, because with KLU its operating point at ss_cold failed again, and ngspice's noise analysis does not run with KLU.
 The single channel's ``startup`` took 670 s with KLU against 116 s without, so the single-channel decks keep the default solver.
 ``testmode8`` with KLU failed its operating point at tt (``make testmode8``), so it keeps the default solver too.
 
