@@ -436,3 +436,9 @@ A probe inside a channel of the array
 The second run of ``make testmode8`` again printed no injected area on tbus: signoff renames a probe such as ``v(xdut.xchannel0.xinject.bot)`` in a deck of the array configuration to ``v(xdut.xchannel0_xinject_bot)``, a node that the array's netlist, which keeps each channel as an instance of its own extraction, does not have.
 The deck now takes the step as vdda, which the step driver swings the bottom plate to from vssa, as ``array_inject`` does, and probes nothing inside a channel.
 The same renaming had dropped the channels' local bias lines from the array's ``.nodeset`` (benches/array_rest.inc), which names only nodes of the array's own level.
+
+Two points asked of an ac sweep
+-------------------------------
+
+The first ``array_ac`` with three sweeps asked ``ac lin 2 1e6 3e6`` for 1 and 3 MHz and stopped on "indexing a scalar": ngspice gives one point for ``lin 2`` (a two-line deck of a resistor and a capacitor gives the same).
+The deck now sweeps ``lin 3`` (1, 2 and 3 MHz) and reads the first and the last point.
