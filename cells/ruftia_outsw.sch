@@ -9,7 +9,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=out}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=oe}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=fo}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=out}
-T {p-well on out removes the body effect, 53 to 83 ohm over the swing at ss_hot; vgs stays under 3.3 v, so minimum l} 60 -20 0 0 0.2 0.2 {}
+T {p-well on out removes the body effect, 53 to 83 ohm over the swing at ss_hot; minimum l for its on-resistance} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MP1 l=0.6u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l5 lab=fo}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l6 lab=oe_b}

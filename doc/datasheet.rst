@@ -113,6 +113,7 @@ It compares in with a copy of the input device at the same current density, and 
 It adds 3.8 to 4.2 fF to the input, draws 31 to 34 uA, and is off in power-down.
 
 In test mode te routes fo to tbus through 2 kOhm and a transmission gate, and inj connects the 5.0 fF injection capacitor (1.77 by 1.78 um, area and sidewall) to in.
+Cinj follows the kit's cap_cmim corners, 4.54 to 5.48 fF over the five corners (Parameters at each corner).
 A rising step then drives its bottom plate from 0 to vdda, which puts 13.6 to 19.7 fC into the input.
 The pulse on tbus has an area of Cinj times vdda times the transimpedance.
 While inj is low the top plate of the injection capacitor is tied to vssa, and its step driver is held low.
@@ -240,7 +241,8 @@ Injected pulse
 .. image:: plots/injection.png
 
 The pulse on tbus after a rising step, against the baseline of the 200 ns before it, with the 5 pF and 1 MOhm of the tester on the bus.
-Its area is Cinj times the step times the transimpedance from in to tbus within 1.2 % at every corner.
+Its area is Cinj times the step times the transimpedance from in to tbus within 1.2 % at every corner, with Cinj at that corner's value.
+Against the typical 5.0 fF the area also carries the capacitor's spread.
 
 Start-up
 ~~~~~~~~
@@ -636,5 +638,60 @@ Limits of use
 -------------
 
 The sg13_hv NMOS devices are rated for 3.3 V across the gate at lengths of 0.6 um and more.
-At vdda of 3.6 V the out-gate NMOS (0.45 um, kept short for its on-resistance) can see up to 3.6 V between gate and source while fo is still low during start-up.
+Every gate driven from rail to rail sits at vssa or vdda, and where the device has its source or drain on the other rail the full vdda lies across its oxide.
+Above 3.3 V this is more than the rating, in steady operation and in normal, test and power-down modes alike.
+Such devices are the level shifters, the injector's tie switches, inverter and step driver, the power-down devices of the amplifier, the follower and the clamp with their copies in the bias generator, and the clamp's inverter.
+Most of them are drawn at 0.6 um or longer. The shorter ones are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - L (um)
+     - Full vdda
+   * - Level shifter
+     - MN1, MN2 (input NMOS)
+     - 0.45
+     - between gate and drain of the one that is off, in every mode
+   * - Amplifier
+     - MPD (PMOS power-down switch)
+     - 0.4
+     - gate to source in normal and test modes
+   * - Amplifier
+     - MCL (holds v2 low)
+     - 0.45
+     - gate to source in power-down
+   * - Amplifier
+     - MPB (PMOS pull-down of MPD's gate)
+     - 0.4
+     - between gate and drain in power-down
+   * - Follower
+     - MSW (power-down switch)
+     - 0.45
+     - gate to source in normal and test modes
+   * - Bias generator
+     - MSP (PMOS, copy of MPD)
+     - 0.4
+     - gate to source always
+   * - Bias generator
+     - MSWR (copy of the follower's MSW)
+     - 0.45
+     - gate to source always
+   * - Clamp
+     - MSW (power-down switch)
+     - 0.45
+     - gate to source in normal and test modes
+   * - Clamp
+     - MIP (PMOS), MIN (inverter for pd_b)
+     - 0.45
+     - gate to source of the one that is on, between gate and drain of the other, in every mode
+   * - Clamp
+     - MLD (holds gl low)
+     - 0.45
+     - gate to source in power-down
+
+The switches that pass a signal (the out gate, the bus gate and the injector's series switch, all 0.45 um NMOS) carry vdda less the level that they pass.
+The out gate also sees the full vdda between gate and source while fo is still low during start-up.
+
 The bias generator holds 131 pF of cap_cmim, 120 pF of it on vb_p, which keeps the vb_p noise under 1.5 nV/rtHz at 5 MHz, and every channel adds about 16 pF of local filters, 12.5 pF of it on vb_p behind 16 kOhm. It is shared by the eight channels of the tile.

@@ -66,7 +66,7 @@ First review
    * - M1
      - Switches and shifters see up to 3.6 V across their gates, above the 3.3 V rating of short NMOS.
      - Minor
-     - Devices with the full supply on their gate use L of 0.6 um where it costs nothing. The out-gate NMOS keeps 0.45 um for its on-resistance and can see 3.6 V during start-up.
+     - Devices with the full supply on their gate use L of 0.6 um where it costs nothing. These keep a shorter L: MPD (on-resistance) and its copy MSP, and MPB, at 0.4 um, and MCL, the follower's MSW and its copy MSWR, the clamp's MSW, MIP, MIN and MLD, and each level shifter's input NMOS (strength at the crossing of R9, full supply between gate and drain), at 0.45 um. The datasheet's Limits of use gives the mode for each. The out-gate NMOS keeps 0.45 um for its on-resistance and can see 3.6 V during start-up.
      - Stated in the datasheet.
    * - M2
      - The level shifters must come up in a safe state before vddd and reset.

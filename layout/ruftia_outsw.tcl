@@ -31,7 +31,7 @@ rect nwell 1.5 16.8 11.5 17.6
 foreach x {3 10} {
     rect m1 $x 17.6 [expr {$x + 0.6}] 18.4
 }
-set mn1 [device MN1 sg13_hv_nmos 6.5 9.6 [dict merge $nmos {w 5 l 0.45 nf 8}]] ;# 40u, minimum l since vgs stays under 3.3 v
+set mn1 [device MN1 sg13_hv_nmos 6.5 9.6 [dict merge $nmos {w 5 l 0.45 nf 8}]] ;# 40u, minimum l for its on-resistance
 
 # p+ tap below the device on out, since the well is only 10 um wide and the deck keeps
 # iso-pwell active 1.24 um inside nBuLay, which leaves no room for a tap beside the fingers

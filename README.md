@@ -41,7 +41,7 @@ Every block is drawn. The macro's benches simulate the channel and the bias gene
 | Input current noise at 5 MHz | at most 0.6 pA/rtHz | 0.441 pA/rtHz | 0.505 pA/rtHz at ss_hot | extracted | `signoff run` |
 | THD, 1 Vpp at 3 MHz | -40 dB or better | -66.1 dB | -56.1 dB at ff_hot | extracted | `signoff run` |
 | THD over 20 mismatch samples | -40 dB or better |  | -59.8 dB at ss_cold | extracted | `signoff run` |
-| Injected area against Cinj Vstep Tz | within 10 % | 1.00 % | 1.14 % at ss_cold | extracted | `signoff run` |
+| Injected area against Cinj Vstep Tz (Cinj at the corner) | within 10 % | 1.00 % | 1.14 % at ss_cold | extracted | `signoff run` |
 | Power, tt at 3.3 V | at most 8 mW | 6.69 mW |  | extracted | `signoff run` |
 | Echo burst, `make typ` | 80 to 125 kOhm | 97.1 kOhm |  | extracted | `make typ` and `signoff run` |
 | Echo burst after the tester sequence | 80 to 125 kOhm | 97.1 kOhm | 87.8 kOhm at ff_cold | extracted | `signoff run` |
