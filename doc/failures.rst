@@ -442,3 +442,13 @@ Two points asked of an ac sweep
 
 The first ``array_ac`` with three sweeps asked ``ac lin 2 1e6 3e6`` for 1 and 3 MHz and stopped on "indexing a scalar": ngspice gives one point for ``lin 2`` (a two-line deck of a resistor and a capacitor gives the same).
 The deck now sweeps ``lin 3`` (1, 2 and 3 MHz) and reads the first and the last point.
+
+Wide-line spacing and tie distance inside one shape
+---------------------------------------------------
+
+The kit's layout rules were broken in three places that signoff's DRC passes: a gap inside one joined shape, and the far end of an active whose other end lies near a tie.
+The bias generator's dummy p-MOS plates stood 0.205 um above the 0.6 um vdda rail that their legs join (M1.e asks 0.22 um beside a line wider than 0.3 um); the plates now run into the rail.
+The two halves of the core's vdda sheet on Metal4, each 19.8 um wide, were 0.4 um apart over 42 um (M4.f asks 0.6 um beside a line wider than 10 um); they are now 0.6 um apart.
+The 36 um active of the core's MOS capacitor MCNL had a tie row only along its top, so its lower half lay more than 20 um from a tie (LU.b); a second tie row now runs under its gate feed, joined to the vssa column at the edge.
+The channel, the array and the tile hold these blocks and took the same finds.
+``make rules`` (layout/rules.py, part of ``make check``) reads M1.e to M5.f and LU.b for every part of each drawn cell, and finds none on any of them.

@@ -135,12 +135,13 @@ foreach x {42 50} {
 rect m4 24 80.5 88 81.6
 
 # vdda sheet between the pmos group and cnl's bottom plate on vssa, since every fF from the gates
-# of m4 and m3 to vssa moves them against vdda; two halves for the slit rule, open at mpb's stack
-rect m4 26 38 45.8 67.7
-rect m4 26 69.3 45.8 80.6
+# of m4 and m3 to vssa moves them against vdda; two halves for the slit rule, 0.6 um apart since
+# both are wider than 10 um (M4.f), open at mpb's stack
+rect m4 26 38 45.7 67.7
+rect m4 26 69.3 45.7 80.6
 rect m4 26 67.7 32.2 69.3
-rect m4 33.8 67.7 45.8 69.3
-rect m4 46.2 38 66 80.6
+rect m4 33.8 67.7 45.7 69.3
+rect m4 46.3 38 66 80.6
 
 # v2 trunk between the groups, to m3, the follower gate and cc
 rect m4 33 22.7 79 23.5
@@ -343,10 +344,15 @@ rect via1 [expr {$gx - 0.1}] [expr {$feed - 0.1}] [expr {$gx + 0.1}] [expr {$fee
 rect m3 74.3 58.3 74.7 $feed
 stack 74.5 $feed 2 3
 
-# its drains and sources to a tap row and the vssa column at the edge
+# its drains and sources to a tap row and the vssa column at the edge, and a second tap row
+# under its gate feed, since every part of its 36 um active lies within 20 um of a tie (LU.b)
 box values 76um 122.3um 102.6um 122.6um
 sg13g2::subconn_draw
 rect m1 75.6 122.25 104.2 122.65
+box values 76um 83.5um 102.6um 83.8um
+sg13g2::subconn_draw
+rect m1 75.6 83.45 104.2 83.85
+stack 104 83.65 1 4
 foreach k {0 1 2 3 4 5 6} {
     set sx [strip $mcnl $k]
     rect m1 [expr {$sx - 0.13}] 120.9 [expr {$sx + 0.13}] 122.4

@@ -74,3 +74,13 @@ $(LAYOUT_DIR)/ruftia_array.gds: $(LAYOUT_DIR)/ruftia_channel.gds $(LAYOUT_DIR)/r
 # the kit's deck on the array alone, which also catches the tile's planted fault
 lvs-array: netlists layout
 	python3 layout/deck_lvs.py ruftia_array spice/ruftia_array.spice build/spice/ruftia_bias.spice $(CHANNEL_SCHEMATICS)
+
+# the wide-line spacings and the tie distance of the kit's rules read for every part of a drawn
+# cell, since signoff's DRC passes a gap inside one joined shape and the far end of a long active
+RULE_CELLS := $(LAYOUT_CELLS) ruftia8
+
+.PHONY: rules
+check: rules
+
+rules: layout tile8
+	python3 layout/rules.py $(RULE_CELLS:%=$(LAYOUT_DIR)/%.gds)

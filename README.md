@@ -81,7 +81,8 @@ Every block is drawn. The macro's benches simulate the channel and the bias gene
 | Injector top plate on a reset, block alone | above -0.3 V | -19 mV | -22 mV at ff_cold | extracted | `signoff run signoff/ruftia_inject.toml` |
 | Capacitance of the input clamp on in | at most 20 fF | 4.6 fF | 4.7 fF at ss_cold | extracted | `signoff run signoff/ruftia_clamp.toml` |
 
-Each drawn block has zero DRC errors in the kit's KLayout deck, and its extraction passes signoff's pex check.
+Each drawn block has zero DRC errors in signoff's DRC, and its extraction passes signoff's pex check.
+signoff's DRC passes a gap inside one joined shape and the far end of a long active, so `make rules`, part of `make check`, reads the kit's wide-line spacings (M1.e to M5.e, M1.f to M5.f) and its tie distance (LU.b) for every part of each drawn cell, the tile included, and finds none.
 signoff's LVS matches the bias generator, the injector, the input clamp and the level shifter. It cannot read the schematic's isolbox (an isolated p-well: the follower's, and the out gate's in the output switch), so the LVS items of the core, the output switch, the channel, the array and the tile stand open in `signoff/pending` with reasons that start with 'tool:', and `make lvs-blocks` runs the kit's KLayout LVS deck on those five instead, which reports a match for each.
 The project's own extraction of those three adds each isolated p-well to Magic's netlist.
 The controller is placed and routed by the stock OpenROAD flow on sg13g2_stdcell ("routed" above) as 360 cells of 7045 um2 without fillers, on a die of 161 by 161 um, and is timed with the SPEF of the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the cells.
@@ -120,7 +121,7 @@ The eight-channel tester sequence (`make testmode8`, doc/testmode8.rst) was run 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem cells into build/spice and compiles the co-simulation testers into build/cosim |
-| `make check` | The test command: builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ at once, each into build/check/NAME.log, prints the logs in order and then signoff/pending |
+| `make check` | The test command: builds everything, runs `make rules` and the unit tests, runs `signoff run` on every configuration in signoff/ at once, each into build/check/NAME.log, prints the logs in order and then signoff/pending |
 | `make typ` | The whole macro with the controller in d_cosim at typical, printing burst_tz_kohm |
 | `make testmode` | The tester sequence on transistors at typical |
 | `make controller` | The controller's self-checking bench around eight channel models and its reset test in Icarus, into build/controller |
@@ -137,6 +138,7 @@ The eight-channel tester sequence (`make testmode8`, doc/testmode8.rst) was run 
 | `make lvs-core` | The kit's KLayout LVS deck on the drawn core |
 | `make lvs-blocks` | The kit's KLayout LVS deck on the drawn core, output switch, channel, array and tile, the blocks with an isolated p-well |
 | `make lvs-array` | The kit's KLayout LVS deck on the array alone |
+| `make rules` | The kit's wide-line spacings and tie distance for every part of each drawn block, the channel, the array and the tile (layout/rules.py), failing on any find |
 | `make typ8` | Eight echoes of different delays and amplitudes through the extracted array at typical, printing each channel's transimpedance |
 | `make testmode8` | The tester sequence on the extracted array with the controller in d_cosim at typical (about 16 minutes on one core), recorded in doc/testmode8.rst |
 | `make layout-plot` | Renders doc/plots/core_layout.png, doc/plots/channel_layout.png and doc/plots/tile_layout.png |
