@@ -23,16 +23,15 @@ vinj inj 0 0
 vstep step 0 0
 
 * every node starts from zero with the supplies; the cmut has no dc path, so its dc block
-* tracks a buffered copy of in through 0.1 ohm until 9 us, ahead of the power-down at 10 us
+* tracks in through 10 S (0.1 ohm) until 9 us, ahead of the power-down at 10 us; a current
+* source, since the branch current of a buffer and switch had to meet abstol through 0.1 ohm
 iin 0 in dc 0
 ccmut in 0 100f
 rcmut in cmut_dc 200k
 cblock cmut_dc 0 100n
 cpad in 0 1.5p
-eprecharge precharge 0 in 0 1
-sprecharge precharge cmut_dc hold 0 precharge_switch
+bprecharge 0 cmut_dc i = 10 * v(hold) * (v(in) - v(cmut_dc))
 vhold hold 0 pwl(0 1 9u 1 9.01u 0)
-.model precharge_switch sw vt=0.5 ron=0.1 roff=1e12
 
 xdut in out tbus iref pd oe te inj step vddd vdda 0 ruftia
 rload out 0 10k

@@ -188,10 +188,10 @@ The controller is synthesised by Yosys onto sg13g2_stdcell and placed and routed
      - Result
      - Run
    * - Worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cells, 5 % derate
-     - 5.75 ns at slow
+     - 5.72 ns at slow
      - ``flow``
    * - Worst hold slack, same corners and derate
-     - 0.13 ns at fast
+     - 0.14 ns at fast
      - ``flow``
    * - Violations left by the detailed router
      - 0
@@ -258,7 +258,7 @@ Supply rejection
 .. image:: plots/psrr.png
 
 The rejection is the ratio of a small signal on vdda to the signal it causes at out, with the reference current from a quiet source and the input open at AC.
-On the extracted channel it stays at 40.5 dB or more up to 5 MHz and at 30.4 dB or more at 15 MHz over the corners, the lowest at ss_hot. The schematic gives 42.3 to 47.7 dB at 5 MHz and 31.6 to 35.0 dB at 15 MHz; the difference is mostly wiring capacitance of the local vb_p and vb_pc lines to vssa.
+On the extracted channel it stays at 40.5 dB or more up to 5 MHz and at 30.3 dB or more at 15 MHz over the corners, the lowest at ss_hot. The schematic gives 42.3 to 47.7 dB at 5 MHz and 31.6 to 35.0 dB at 15 MHz; the difference is mostly wiring capacitance of the local vb_p and vb_pc lines to vssa.
 Four parts of the channel set it: the power-down switch in the source of M4, whose gate follows vdda above 600 kHz so that its on-resistance does not; the follower's drain cascode, whose gate is filtered to vssa; the local vb_p filter, returned to the channel's own vdda; and vdda shields that keep the filtered vb_p line away from vssa and from the columns that cross it.
 The design holds 40 dB up to 5 MHz and 30 dB at 15 MHz at every corner (rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz``).
 Ripple on a shared vdda inside the receive band must be filtered ahead of the macro.
@@ -603,7 +603,7 @@ The tile's rows below come from ``signoff run signoff/ruftia_array.toml`` in a r
      - 5.16 mV
      - 3.77 mV
      - 3.91 mV
-     - 7.06 mV
+     - 7.05 mV
      - 5.15 mV
    * - Start-up of the eight from the supply ramp
      - at most 5 us
@@ -623,7 +623,7 @@ The tile's rows below come from ``signoff run signoff/ruftia_array.toml`` in a r
      - within 10 %
      - 1.07 %
      - 
-     - 1.21 %
+     - 1.20 %
      - 
      - 
 

@@ -176,7 +176,7 @@ The drawn channel and the tile carry the fixes below. The tile's rows are in ``s
      - Waking one channel returns M2's gate charge to a shared vb_nc, a 55 to 110 mV spike at every receiving channel's out.
      - Serious
      - vb_nc is made inside each channel, so M2's gate charge stays there. The gate charge of M4 and M3 still crosses the local filters into the trunk when a channel wakes.
-     - Row ``tile_wake_disturbance`` (``array_tran``: one channel powered down and one woken while the others receive 1 Vpp at 3 MHz) at the five corners. It misses on the extracted array (3.77 to 7.06 mV) and stands in ``signoff/pending``: copies of the tt netlist with only the straps changed put the path on the shared vssa strap, not on the bias lines (0.73 mV with ideal vssa, 5.06 mV with ideal vdda, ``doc/failures.rst``).
+     - Row ``tile_wake_disturbance`` (``array_tran``: one channel powered down and one woken while the others receive 1 Vpp at 3 MHz) at the five corners. It misses on the extracted array (3.77 to 7.05 mV) and stands in ``signoff/pending``: copies of the tt netlist with only the straps changed put the path on the shared vssa strap, not on the bias lines (0.73 mV with ideal vssa, 5.06 mV with ideal vdda, ``doc/failures.rst``).
    * - T5
      - Array transients at five corners would take CI past 30 minutes.
      - Serious
@@ -314,7 +314,7 @@ The channel carries the repairs below. The modes are not built yet, so their fin
 
 The repairs that the plan asked for besides P1 to P4 are covered as follows.
 The wake (finding C1-a above) is held by row ``wake_output``.
-The supply rejection meets the plan's 40 dB up to 5 MHz and 30 dB at 15 MHz at every corner on the extracted channel (rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz``, 40.5 and 30.4 dB at ss_hot), once the vb_p filter's capacitor was covered by a vdda sheet and the core's vb_p and vb_nc were shielded toward vdda (``doc/failures.rst``).
+The supply rejection meets the plan's 40 dB up to 5 MHz and 30 dB at 15 MHz at every corner on the extracted channel (rows ``supply_rejection_5mhz`` and ``supply_rejection_15mhz``, 40.5 and 30.3 dB at ss_hot), once the vb_p filter's capacitor was covered by a vdda sheet and the core's vb_p and vb_nc were shielded toward vdda (``doc/failures.rst``).
 
 Crossings of the ranges
 -----------------------
@@ -407,7 +407,7 @@ The figures below are from the run of the channel with its input clamp, its larg
      - +627 and -570 mV
      - +680 and -644 mV
 
-The tightest figure at a crossing is the bias settling at ss, 85 C with wcs passives, 1.91 us against the project's own 2 us with one channel's filters as the load; the start-up row that it serves is 1.23 us against 5 us at ss_cold.
+The tightest figure at a crossing is the bias settling at ss, 85 C with wcs passives, 1.91 us against the project's own 2 us with one channel's filters as the load; the start-up row that it serves is 1.24 us against 5 us at ss_cold.
 With eight channels' filters on the trunk the generator's replicas need strengthening (finding C3-b above), so the tile's start-up row waits in ``signoff/pending``.
 
 Mismatch

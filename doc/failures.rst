@@ -452,3 +452,10 @@ The two halves of the core's vdda sheet on Metal4, each 19.8 um wide, were 0.4 u
 The 36 um active of the core's MOS capacitor MCNL had a tie row only along its top, so its lower half lay more than 20 um from a tie (LU.b); a second tie row now runs under its gate feed, joined to the vssa column at the edge.
 The channel, the array and the tile hold these blocks and took the same finds.
 ``make rules`` (layout/rules.py, part of ``make check``) reads M1.e to M5.f and LU.b for every part of each drawn cell, and finds none on any of them.
+
+A start-up run slowed by the bench's precharge
+----------------------------------------------
+
+After the tie row was added under MCNL, the channel's extraction listed its capacitors in another order with the same values, and ``startup`` at ss_cold took 23 minutes alone (``signoff sim signoff/ruftia.toml startup --corner ss_cold``) and 27 minutes in CI, against 5 minutes before, close to the 30 minutes that signoff gives a run.
+The first 10 us with the old netlist took 1910 time points at 10.7 Newton iterations each: the bench's buffer copied in onto the DC block through a 0.1 Ohm switch, and the buffer's branch current, near zero, had to converge to abstol (1 pA), which asks 0.1 pV across the switch. With 10 Ohm the run took 2.6 iterations a point, but the block then lagged in by 1 us and moved the settling figure to 3.9 us.
+The bench now charges the block with a current source of 10 S gated by the same hold pulse, which has no branch current: ``startup`` at ss_cold takes 2 minutes alone and gives the same figures to the fifth digit (1.2392 us, 0.912 V).

@@ -45,9 +45,9 @@ Every block is drawn. The macro's benches simulate the channel and the bias gene
 | Power, tt at 3.3 V | at most 8 mW | 6.69 mW |  | extracted | `signoff run` |
 | Echo burst, `make typ` | 80 to 125 kOhm | 97.1 kOhm |  | extracted | `make typ` and `signoff run` |
 | Echo burst after the tester sequence | 80 to 125 kOhm | 97.1 kOhm | 87.8 kOhm at ff_cold | extracted | `signoff run` |
-| Start-up, supply ramp, late reference and power-down release | at most 5 us | 0.96 us | 1.23 us at ss_cold | extracted | `signoff run` |
-| Controller setup slack, slow and fast cells, 5 % derate | at least 0 ns |  | 5.75 ns at slow | routed | `signoff run`, `make flow` |
-| Controller hold slack, slow and fast cells, 5 % derate | at least 0 ns |  | 0.13 ns at fast | routed | `signoff run`, `make flow` |
+| Start-up, supply ramp, late reference and power-down release | at most 5 us | 0.97 us | 1.24 us at ss_cold | extracted | `signoff run` |
+| Controller setup slack, slow and fast cells, 5 % derate | at least 0 ns |  | 5.72 ns at slow | routed | `signoff run`, `make flow` |
+| Controller hold slack, slow and fast cells, 5 % derate | at least 0 ns |  | 0.14 ns at fast | routed | `signoff run`, `make flow` |
 | Violations left by the detailed router | none | 0 |  | routed | `signoff run`, `make flow` |
 | Failed checks of the controller bench around eight channel models | none | 0 |  | RTL and model in Icarus | `signoff run`, `make controller` |
 | Unknown controller outputs around reset | none | 0 |  | RTL in Icarus | `signoff run`, `make controller` |
@@ -56,7 +56,7 @@ Every block is drawn. The macro's benches simulate the channel and the bias gene
 | Dynamic range, stretch, estimate from .noise | at least 58 dB | 67.1 dB | 66.0 dB at ff_hot | model | `signoff run`, `make linearity-long` |
 | Input noise at 5 MHz against sqrt(4kT/Rf) | at most 1.10 | 1.074 | 1.086 at ff_hot | extracted | `signoff run` |
 | Supply rejection up to 5 MHz | at least 40 dB | 43.7 dB | 40.5 dB at ss_hot | extracted | `signoff run` |
-| Supply rejection at 15 MHz | at least 30 dB | 33.2 dB | 30.4 dB at ss_hot | extracted | `signoff run` |
+| Supply rejection at 15 MHz | at least 30 dB | 33.2 dB | 30.3 dB at ss_hot | extracted | `signoff run` |
 | Highest out while the channel wakes | at most 1.45 V | 0.83 V | 1.07 V at ss_hot | extracted | `signoff run` |
 | Recovery after 100 uA for 100 ns, either polarity | at most 150 ns | 106 ns | 132 ns at ff_hot | extracted | `signoff run` |
 | Supply current in power-down, bias on | at most 200 uA | 179 uA | 183 uA at ff_cold | extracted | `signoff run` |
@@ -105,12 +105,12 @@ The tile's rows below come from `signoff run signoff/ruftia_array.toml` in a run
 | Lowest transimpedance of the eight at 1 MHz | at least 80 kOhm | 98.3 kOhm | 107.5 kOhm | 89.2 kOhm | 88.3 kOhm | 109.3 kOhm |
 | Highest transimpedance of the eight at 1 MHz | at most 125 kOhm | 98.3 kOhm | 107.5 kOhm | 89.2 kOhm | 88.3 kOhm | 109.3 kOhm |
 | Correlated noise at 5 MHz, neighbours and end channels | within 1 % | -0.042 % |  | -0.058 % |  |  |
-| Largest disturbance of a receiving out when one channel wakes or powers down | at most 1 mV | 5.16 mV | 3.77 mV | 3.91 mV | 7.06 mV | 5.15 mV |
+| Largest disturbance of a receiving out when one channel wakes or powers down | at most 1 mV | 5.16 mV | 3.77 mV | 3.91 mV | 7.05 mV | 5.15 mV |
 | Start-up of the eight from the supply ramp | at most 5 us | 0.93 us | 1.32 us | 1.02 us | 0.64 us | 0.94 us |
 | Power a channel, tt at 3.3 V | at most 6.5 mW | 6.17 mW | 5.51 mW | 5.63 mW | 6.82 mW | 6.80 mW |
-| Injected area through tbus, seven channels off | within 10 % | 1.07 % |  | 1.21 % |  |  |
+| Injected area through tbus, seven channels off | within 10 % | 1.07 % |  | 1.20 % |  |  |
 
-With the straps' resistance, the CI run on a clean clone (`signoff run signoff/ruftia_array.toml`) gave -62.0 dB in phase at ss_hot and -77.8 dB crosstalk at ff_cold, and the wake disturbance rose to 3.77 mV at ss_cold and 7.06 mV at ff_cold, so row `tile_wake_disturbance` misses its 1 mV and stands in `signoff/pending` with that figure; the vssa strap that the channels share is its path (doc/failures.rst). Its power read 6.17 mW a channel at tt.
+With the straps' resistance, the CI run on a clean clone (`signoff run signoff/ruftia_array.toml`) gave -62.0 dB in phase at ss_hot and -77.8 dB crosstalk at ff_cold, and the wake disturbance rose to 3.77 mV at ss_cold and 7.05 mV at ff_cold, so row `tile_wake_disturbance` misses its 1 mV and stands in `signoff/pending` with that figure; the vssa strap that the channels share is its path (doc/failures.rst). Its power read 6.17 mW a channel at tt.
 
 The wire load of the longest control line is 212 fF against the 0.3 pF that the controller is timed with, and the tile is 1584 um wide (`signoff run signoff/ruftia8.toml`).
 The tile's planted fault, the via stack from each channel's tbus pin stopping one layer short of the bus line, is caught by the kit's LVS deck on the array (`make lvs-array` in `signoff run signoff/ruftia_array.toml`).
