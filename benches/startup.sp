@@ -23,8 +23,8 @@ vinj inj 0 0
 vstep step 0 0
 
 * every node starts from zero with the supplies; the cmut has no dc path, so its dc block
-* tracks in through 10 S (0.1 ohm) until 9 us, ahead of the power-down at 10 us; a current
-* source, since the branch current of a buffer and switch had to meet abstol through 0.1 ohm
+* tracks in through 10 S (0.1 ohm) until 9 us, ahead of the power-down at 10 us; a gated current
+* source has no branch current, which behind a 0.1 ohm switch would have to converge to abstol
 iin 0 in dc 0
 ccmut in 0 100f
 rcmut in cmut_dc 200k

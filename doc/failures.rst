@@ -457,5 +457,5 @@ A start-up run slowed by the bench's precharge
 ----------------------------------------------
 
 After the tie row was added under MCNL, the channel's extraction listed its capacitors in another order with the same values, and ``startup`` at ss_cold took 23 minutes alone (``signoff sim signoff/ruftia.toml startup --corner ss_cold``) and 27 minutes in CI, against 5 minutes before, close to the 30 minutes that signoff gives a run.
-The first 10 us with the old netlist took 1910 time points at 10.7 Newton iterations each: the bench's buffer copied in onto the DC block through a 0.1 Ohm switch, and the buffer's branch current, near zero, had to converge to abstol (1 pA), which asks 0.1 pV across the switch. With 10 Ohm the run took 2.6 iterations a point, but the block then lagged in by 1 us and moved the settling figure to 3.9 us.
-The bench now charges the block with a current source of 10 S gated by the same hold pulse, which has no branch current: ``startup`` at ss_cold takes 2 minutes alone and gives the same figures to the fifth digit (1.2392 us, 0.912 V).
+A copy of the deck at ss_cold that stops at 10 us and prints ngspice's run statistics took 1910 time points at 10.7 Newton iterations each on the old netlist: the bench's buffer copied in onto the DC block through a 0.1 Ohm switch, and the buffer's branch current, near zero, had to converge to abstol (1 pA), which asks 0.1 pV across the switch. With the switch at 10 Ohm that copy took 2.6 iterations a point, but the block then lagged in by 1 us, and ``startup`` at ss_cold gave 3.9 us of settling.
+The bench now charges the block with a current source of 10 S gated by the same hold pulse, which has no branch current: ``startup`` at ss_cold takes 2 minutes alone and gives the same figures to the fifth digit (1.2392 us, 0.912 V); its out stays within 0.02 mV of the old run's after 2.5 us.

@@ -130,7 +130,7 @@ proc tieoff {dev rail} {
     rect m1 $left [expr {$low - 0.595}] $right [expr {$low + 0.4}]
     rect m1 $left [expr {min($low, $rail)}] [expr {$left + 0.26}] [expr {max($low, $rail)}]
     rect m1 [expr {$right - 0.26}] [expr {min($low, $rail)}] $right [expr {max($low, $rail)}]
-    # a plate less than 0.22 um from its 0.6 um rail runs into it (M1.e)
+    # a plate less than 0.22 um above the 0.6 um vdda rail of the p-MOS row runs into it (M1.e)
     if {$low > $rail && $low - 0.595 - ($rail + 0.3) < 0.22} {
         rect m1 $left $rail $right $low
     }
